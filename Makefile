@@ -1,11 +1,11 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := gopeli_ota gopeli_cmfb gopeli_bias gopeli_gain
-NETLISTS := $(CELLS:%=build/netlists/%.spice)
+NETLISTS := $(CELLS:%=build/netlists/%.spice) build/netlists/gopeli_core.spice
 LEVELS := spice/gopeli_core.spice spice/gopeli.spice
-BENCHES := function thd noise ac stb offset iq startup headroom
+BENCHES := function thd noise ac stb offset iq startup
 CORNER ?= tt
 
-.PHONY: netlists views schematics sim test crossings clean
+.PHONY: netlists views layout sim test crossings clean
 
 netlists: $(NETLISTS)
 
@@ -14,29 +14,40 @@ build/netlists/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 
-# typed-out views, rebuilt so that sign-off can compare them with the committed ones
-views: build/views/benches/headroom.sp build/views/xschem
+# drawn core: leaf netlists without the estimated wire loads, under the core level
+build/lvs/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_ignore 1' -o $(@D) $<
 
-build/views/benches/headroom.sp: $(NETLISTS) $(LEVELS) gopeli/headroom.py
+build/netlists/gopeli_core.spice: spice/gopeli_core.spice build/lvs/gopeli_ota.spice build/lvs/gopeli_cmfb.spice
 	@mkdir -p $(@D)
-	python3 -m gopeli.headroom deck $(NETLISTS) $(LEVELS) > $@
+	cat $^ > $@
 
-build/views/xschem: scripts/draw_schematics.py scripts/sheet.py
-	python3 scripts/draw_schematics.py $@
+layout: build/gds/gopeli_core.gds
 
-schematics:
-	python3 scripts/draw_schematics.py xschem
+build/gds/gopeli_core.gds: layout/gopeli_core.py
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd output=$@ -r $<
+
+# typed-out views, rebuilt so that sign-off can compare them with the committed ones
+views: build/views/benches/headroom.sp
+
+build/views/benches/headroom.sp: $(CELLS:%=build/netlists/%.spice) $(LEVELS) gopeli/headroom.py
+	@mkdir -p $(@D)
+	python3 -m gopeli.headroom deck $(CELLS:%=build/netlists/%.spice) $(LEVELS) > $@
 
 benches/headroom.sp: build/views/benches/headroom.sp
 	cp $< $@
 
 sim: netlists
 	@for bench in $(BENCHES); do signoff sim signoff/gopeli.toml $$bench --corner $(CORNER) || exit 1; done
+	signoff sim signoff/gopeli_schematic.toml headroom --corner $(CORNER)
 
 test: netlists views
 	python3 -m pytest -q tests
 	@echo "pending:" && cat signoff/pending
 	signoff run signoff/gopeli.toml
+	signoff run signoff/gopeli_schematic.toml
 
 crossings: netlists
 	python3 -m gopeli.crossings

@@ -1,5 +1,4 @@
 gopeli ac
-.include $ROOT/spice/gopeli_core.spice
 .include $ROOT/spice/gopeli.spice
 
 .param vicm=1.5

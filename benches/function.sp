@@ -1,5 +1,4 @@
 gopeli function
-.include $ROOT/spice/gopeli_core.spice
 .include $ROOT/spice/gopeli.spice
 
 .param vicm={vocm} vsig=0.2625

@@ -1,5 +1,4 @@
 gopeli iq
-.include $ROOT/spice/gopeli_core.spice
 .include $ROOT/spice/gopeli.spice
 
 .param vicm={vocm}

@@ -1,5 +1,4 @@
 gopeli startup
-.include $ROOT/spice/gopeli_core.spice
 .include $ROOT/spice/gopeli.spice
 
 * one driver with its source, bias and load

@@ -1,5 +1,4 @@
 gopeli stb
-.include $ROOT/spice/gopeli_core.spice
 
 .param vicm=1.5
 

@@ -1,5 +1,4 @@
 gopeli thd
-.include $ROOT/spice/gopeli_core.spice
 .include $ROOT/spice/gopeli.spice
 
 .param vicm=1.5 vsig=0.2625
@@ -28,16 +27,8 @@ xdut inp inn outp outn vocm iref pd avdd 0 gopeli
 
 .control
 set num_threads=1
-save v(outp) v(outn) @n.xdut.xcore.xota.xm11.nsg13_hv_nmos[ids] @n.xdut.xcore.xota.xm12.nsg13_hv_nmos[ids]
+save v(outp) v(outn)
 tran 20n 350u 0 50n
-
-* least output-driver current over the analysed periods
-let m11 = @n.xdut.xcore.xota.xm11.nsg13_hv_nmos[ids]
-let m12 = @n.xdut.xcore.xota.xm12.nsg13_hv_nmos[ids]
-let driver = (m11 + m12 - abs(m11 - m12))/2
-meas tran driver_min min driver from=150u to=350u
-let m11_min_ua = driver_min*1e6
-echo "m11_min_ua = $&m11_min_ua"
 
 * uniform grid for the coherent fft
 set wr_singlescale

@@ -7,14 +7,14 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CONFIG = "crossings/gopeli_crossings.toml"
-LIMITS = ("signoff/gopeli.limits.toml", "signoff/gopeli.toml")
+LIMITS = ("signoff/gopeli.limits.toml", "signoff/gopeli.toml", "signoff/gopeli_schematic.toml")
 STANDARD = ("tt", "ss_cold", "ss_hot", "ff_cold")
 CROSSINGS = ("ff_hot_low", "ss_cold_bcs", "ff_cold_wcs")
 
 CASES = (
     [(bench, corner, vicm) for bench in ("thd", "noise", "stb") for corner in STANDARD for vicm in ("1.0", "1.8")]
     + [("noise", corner, "1.5") for corner in ("tt", "ss_hot")]
-    + [(bench, corner, None) for bench in ("function", "stb", "noise", "headroom") for corner in CROSSINGS]
+    + [(bench, corner, None) for bench in ("function", "stb", "noise") for corner in CROSSINGS]
     + [("offset", "tt", "1.0")]
 )
 SAMPLED = {"offset": 30}

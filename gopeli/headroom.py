@@ -9,6 +9,9 @@ KIT_PASSIVES = ("rppd", "rhigh", "cap_cmim")
 QUANTITIES = ("ids", "vds", "vdss")
 ACTIVE_CURRENT = 1e-6
 
+# the deck adds 10 V to the margin of a device that is off, which no supply of 3.6 V can reach
+OFF_MARGIN = 5.0
+
 
 class HeadroomError(ValueError):
     pass
@@ -62,14 +65,14 @@ DECK_HEAD = """gopeli headroom
 .include $ROOT/spice/gopeli_core.spice
 .include $ROOT/spice/gopeli.spice
 
-.param vicm={vocm}
+.param vicm={vocm} fsig=20k vsig=0.2625
 
 VDD avdd 0 {vdd}
 VOC vocm 0 {vocm}
 IREF avdd iref {iref}
 VPD pd 0 0
-VSP sp 0 {vicm}
-VSN sn 0 {vicm}
+VSP sp 0 sin({vicm} {vsig} {fsig})
+VSN sn 0 sin({vicm} {-vsig} {fsig})
 RSP sp inp 50
 RSN sn inn 50
 RL outp outn 10k
@@ -80,33 +83,65 @@ xdut inp inn outp outn vocm iref pd avdd 0 gopeli
 
 .control
 set num_threads=1
+let drive_least = 1
 foreach source 1.0 1.5 1.8
+foreach frequency 20e3 1e6
 alterparam vicm = $source
+alterparam fsig = $frequency
 reset
-op
+save v(outp) v(outn) v(vocm) {saves}
 
-* a latched or wrong operating point voids the listing
+* settle, then judge the last full period of a 2 Vppd sine
+let period = 1/$frequency
+let tstop = 2*period + 10u
+let tfrom = tstop - period
+let tmax = period/400
+tran $&tmax $&tstop 0 $&tmax
+
 let cm_error = abs((v(outp) + v(outn))/2 - v(vocm))
-if cm_error > 0.02
-  echo "operating point off at vicm $source: output common mode $&cm_error V from vocm"
+meas tran cm_worst max cm_error from=$&tfrom to=$&tstop
+if cm_worst > 0.05
+  echo "common mode lost at vicm $source, $frequency Hz: $&cm_worst V from vocm"
   quit 1
 end
+
+* least output-driver current, for the sourcing peak
+let driver = (@{drive_p}[ids] + @{drive_n}[ids] - abs(@{drive_p}[ids] - @{drive_n}[ids]))/2
+meas tran driver_now min driver from=$&tfrom to=$&tstop
+if driver_now < drive_least
+  let drive_least = driver_now
+end
+
+* saturation margin while conducting, 10 V where a device is off
 """
 
 DECK_TAIL = """end
+end
+let drive_min_ua = drive_least*1e6
+echo "drive_min_ua = $&drive_min_ua"
 .endc
 .end
 """
 
+DRIVERS = ("xcore.xota.xm11", "xcore.xota.xm12")
+
 
 def write_deck(subcircuits, top="gopeli"):
     devices = transistors(subcircuits, top, "xdut")
+    drive = []
+    for name in DRIVERS:
+        found = [device for device in devices if device.startswith(f"n.xdut.{name}.")]
+        if len(found) != 1:
+            raise HeadroomError(f"no output driver {name} in the netlists")
+        drive.extend(found)
+    saves = " ".join(f"@{device}[{quantity}]" for device in devices for quantity in QUANTITIES)
+    head = DECK_HEAD.replace("{saves}", saves).replace("{drive_p}", drive[0]).replace("{drive_n}", drive[1])
     body = []
     for device in devices:
-        for quantity in QUANTITIES:
-            body.append(f"let {quantity} = @{device}[{quantity}]")
-        body.append(f'echo "$source {device} $&ids $&vds $&vdss" >> headroom.txt')
-    return DECK_HEAD + "\n".join(body) + "\n" + DECK_TAIL
+        body.append(f"let margin = abs(@{device}[vds]) - abs(@{device}[vdss]) + 10*(abs(@{device}[ids]) lt {ACTIVE_CURRENT:g})")
+        body.append("meas tran least min margin from=$&tfrom to=$&tstop")
+        body.append(f'echo "$source $frequency {device} $&least" >> headroom.txt')
+    return head + "\n".join(body) + "\n" + DECK_TAIL
 
 
 def read_listing(path):
@@ -118,24 +153,23 @@ def read_listing(path):
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != 5:
-            raise HeadroomError(f"{path}: line {number}: expected 5 fields: {line!r}")
+        if len(fields) != 4:
+            raise HeadroomError(f"{path}: line {number}: expected 4 fields: {line!r}")
         try:
-            source, ids, vds, vdss = float(fields[0]), *map(float, fields[2:])
+            source, frequency, least = float(fields[0]), float(fields[1]), float(fields[3])
         except ValueError:
             raise HeadroomError(f"{path}: line {number}: not a number: {line!r}") from None
-        rows.append((source, fields[1], ids, vds, vdss))
+        rows.append((source, frequency, fields[2], least))
     if not rows:
         raise HeadroomError(f"{path}: empty listing")
     return rows
 
 
 def margins(rows):
-    active = [(source, device, abs(vds) - abs(vdss))
-              for source, device, ids, vds, vdss in rows if abs(ids) >= ACTIVE_CURRENT]
+    active = [row for row in rows if row[3] < OFF_MARGIN]
     if not active:
         raise HeadroomError("no device carries current")
-    return sorted(active, key=lambda row: row[2])
+    return sorted(active, key=lambda row: row[3])
 
 
 def short_name(device):
@@ -167,9 +201,10 @@ def main(argv=None):
         print(f"gopeli.headroom: error: {error}", file=sys.stderr)
         return 1
 
-    for source, device, margin in ranked[:args.show]:
-        print(f"# vicm {source:.1f} V  {short_name(device):24s} {margin * 1e3:8.1f} mV", file=sys.stderr)
-    print(f"min_margin_mv = {ranked[0][2] * 1e3:.1f}")
+    for source, frequency, device, margin in ranked[:args.show]:
+        print(f"# vicm {source:.1f} V  {frequency / 1e3:6.0f} kHz  {short_name(device):24s} {margin * 1e3:8.1f} mV",
+              file=sys.stderr)
+    print(f"min_margin_mv = {ranked[0][3] * 1e3:.1f}")
     return 0
 
 

@@ -96,16 +96,16 @@ ps=8.68u
 pd=8.68u}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1340 -670 0 0 {name=MB6
 l=4u
-w=1.6u
+w=2.0u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.544p
-ad=0.544p
-ps=3.88u
-pd=3.88u}
+as=0.68p
+ad=0.68p
+ps=4.68u
+pd=4.68u}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1760 -670 0 0 {name=MB7
 l=1u
 w=5u
@@ -356,8 +356,8 @@ T {vbps diode, l 8 um,
 T {vbps mirror, 1:1 from mb0,
 10 ua} 960 -360 0 0 0.2 0.2 {}
 T {pd clamp, l 0.6 um for 3.6 v on the gate} 1600 -720 0 0 0.2 0.2 {}
-T {vbpc diode, gm/id 1.4
-sets the wide-swing gate} 1380 -540 0 0 0.2 0.2 {}
+T {vbpc diode, gm/id 1.4, sets the wide-swing
+gate between m7 and m9 room} 1380 -540 0 0 0.2 0.2 {}
 T {vbpc mirror, 1:1 from mb0,
 10 ua} 1380 -360 0 0 0.2 0.2 {}
 T {pd clamp, l 0.6 um for 3.6 v on the gate} 2020 -175 0 0 0.2 0.2 {}
@@ -366,4 +366,3 @@ T {vbnc source, half of mb2,
 T {vbnc diode, l 6.3 um,
 folding nodes at 0.75 v} 1800 -360 0 0 0.2 0.2 {}
 T {pd clamp, l 0.6 um for 3.6 v on the gate} 280 -175 0 0 0.2 0.2 {}
-T {drawn by scripts/draw_schematics.py, edit the script} -560 -780 0 0 0.2 0.2 {}

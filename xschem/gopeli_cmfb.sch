@@ -66,7 +66,7 @@ ps=152u
 pd=102u}
 C {sg13g2_pr/rppd.sym} 0 -610 3 0 {name=RD
 w=1u
-l=4u
+l=6u
 model=rppd
 body=AVSS
 spiceprefix=X
@@ -210,4 +210,3 @@ no dc current} 250 -640 0 0 0.2 0.2 {}
 T {error pair, gm/id 7 at 200 ua} 170 -500 0 0 0.2 0.2 {}
 T {diode load, 1:2.8 to the vcmc sinks} 170 -190 0 0 0.2 0.2 {}
 T {pd clamp, l 0.6 um for 3.6 v on the gate} -420 -170 0 0 0.2 0.2 {}
-T {drawn by scripts/draw_schematics.py, edit the script} -1080 -780 0 0 0.2 0.2 {}

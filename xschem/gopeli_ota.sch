@@ -20,88 +20,88 @@ C {iopin.sym} -1960 -700 0 1 {name=p13 lab=AVDD}
 C {iopin.sym} -1960 -200 0 1 {name=p14 lab=AVSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} -20 -670 0 0 {name=M0
 l=1u
-w=250u
+w=312u
 ng=10
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=55p
-ad=47.5p
-ps=304u
-pd=254u}
+as=68.64p
+ad=59.28p
+ps=378.8u
+pd=315.8u}
 C {sg13g2_pr/sg13_hv_pmos.sym} -140 -520 0 0 {name=M1
-l=1.2u
-w=4000u
-ng=80
+l=0.8u
+w=6000u
+ng=120
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=775p
-ad=760p
-ps=4131u
-pd=4030u}
+as=1155p
+ad=1140p
+ps=6146.2u
+pd=6045.6u}
 C {sg13g2_pr/sg13_hv_pmos.sym} 140 -520 0 1 {name=M2
-l=1.2u
-w=4000u
-ng=80
+l=0.8u
+w=6000u
+ng=120
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=775p
-ad=760p
-ps=4131u
-pd=4030u}
+as=1155p
+ad=1140p
+ps=6146.2u
+pd=6045.6u}
 C {sg13g2_pr/sg13_hv_nmos.sym} -540 -230 0 1 {name=M3A
 l=14u
-w=112u
+w=132u
 ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=29.7p
-ad=21.3p
-ps=170u
-pd=114u}
+as=34.98p
+ad=25.08p
+ps=200.12u
+pd=133.52u}
 C {sg13g2_pr/sg13_hv_nmos.sym} -940 -230 0 1 {name=M3B
 l=14u
-w=28u
+w=33u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=9.52p
-ad=9.52p
-ps=56.7u
-pd=56.7u}
+as=11.22p
+ad=11.22p
+ps=66.68u
+pd=66.68u}
 C {sg13g2_pr/sg13_hv_nmos.sym} 540 -230 0 0 {name=M4A
 l=14u
-w=112u
+w=132u
 ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=29.7p
-ad=21.3p
-ps=170u
-pd=114u}
+as=34.98p
+ad=25.08p
+ps=200.12u
+pd=133.52u}
 C {sg13g2_pr/sg13_hv_nmos.sym} 940 -230 0 0 {name=M4B
 l=14u
-w=28u
+w=33u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=9.52p
-ad=9.52p
-ps=56.7u
-pd=56.7u}
+as=11.22p
+ad=11.22p
+ps=66.68u
+pd=66.68u}
 C {sg13g2_pr/sg13_hv_nmos.sym} -540 -370 0 1 {name=M5
 l=1u
 w=40u
@@ -176,28 +176,28 @@ ps=152u
 pd=102u}
 C {sg13g2_pr/sg13_hv_nmos.sym} -1640 -230 0 1 {name=M11
 l=0.6u
-w=28u
+w=16u
 ng=8
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.37p
-ad=5.32p
-ps=38.6u
-pd=31u}
+as=3.64p
+ad=3.04p
+ps=23.64u
+pd=19.04u}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1640 -230 0 0 {name=M12
 l=0.6u
-w=28u
+w=16u
 ng=8
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.37p
-ad=5.32p
-ps=38.6u
-pd=31u}
+as=3.64p
+ad=3.04p
+ps=23.64u
+pd=19.04u}
 C {sg13g2_pr/sg13_hv_pmos.sym} -1640 -670 0 1 {name=M13
 l=1u
 w=550u
@@ -224,13 +224,13 @@ ps=609u
 pd=558u}
 C {sg13g2_pr/cap_cmim.sym} -900 -490 0 1 {name=CC1
 model=cap_cmim
-w=103u
-l=103u
+w=86u
+l=86u
 m=1
 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} -1200 -550 0 1 {name=RZ1
 w=2u
-l=8u
+l=16u
 model=rppd
 body=AVSS
 spiceprefix=X
@@ -238,13 +238,13 @@ b=0
 m=1}
 C {sg13g2_pr/cap_cmim.sym} 900 -490 0 0 {name=CC2
 model=cap_cmim
-w=103u
-l=103u
+w=86u
+l=86u
 m=1
 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1200 -550 0 0 {name=RZ2
 w=2u
-l=8u
+l=16u
 model=rppd
 body=AVSS
 spiceprefix=X
@@ -498,25 +498,26 @@ C {lab_wire.sym} 940 -610 0 0 {name=l33 sig_type=std_logic lab=T2}
 C {lab_pin.sym} 1280 -230 0 0 {name=l34 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 1320 -300 0 1 {name=l35 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 760 -400 0 1 {name=l36 sig_type=std_logic lab=AVSS}
-T {tail, 510 ua at gm/id 5.2} 130 -690 0 0 0.2 0.2 {}
+T {tail, 640 ua, 25 % up for gm1 and channel noise} 130 -690 0 0 0.2 0.2 {}
 T {wire load estimate} -315 -245 0 1 0.2 0.2 {}
 T {wire load estimate} -775 -385 0 1 0.2 0.2 {}
 T {wire load estimate} -1775 -350 0 1 0.2 0.2 {}
-T {input pair, gm/id 17, 4800 um2 for flicker} 150 -470 0 0 0.2 0.2 {}
+T {input pair, 4800 um2 for flicker, l 0.8 um for gm1,
+not 0.6 um, which doubles the offset} 150 -470 0 0 0.2 0.2 {}
 T {sink, 0.8 v overdrive and l 14 um
 for flicker, gm3/gm1 0.2} 650 -250 0 0 0.2 0.2 {}
-T {sink share on vbn, 20 %, 74 ua} 1050 -250 0 0 0.2 0.2 {}
+T {sink share on vbn, 20 %, 86 ua} 1050 -250 0 0 0.2 0.2 {}
 T {nmos cascode, gm/id 8.2, 0.19 v above vdsat} 660 -335 0 0 0.2 0.2 {}
 T {pmos cascode, gm/id 5.2} 650 -570 0 0 0.2 0.2 {}
 T {top source, l 8 um, gm9/gm1 0.06} 650 -690 0 0 0.2 0.2 {}
-T {miller cap 15.9 pf,
-44 mhz gbw at tt} 980 -430 0 0 0.2 0.2 {}
-T {nulling resistor about 1 kohm,
-zero near the output pole} 1215 -500 0 0 0.2 0.2 {}
+T {miller cap 11.1 pf, 24 db of loop gain
+at 1 mhz at ss_hot} 980 -430 0 0 0.2 0.2 {}
+T {nulling resistor about 2 kohm, zero under
+the output pole for pm at ff_cold} 1215 -500 0 0 0.2 0.2 {}
 T {output source, 1.13 ma
 at gm/id 5.2} 1750 -690 0 0 0.2 0.2 {}
-T {output driver, gm 3.5 ms, vgs 1.25 v
-keeps m5 m6 saturated at ff hot} 1750 -250 0 0 0.2 0.2 {}
+T {output driver, narrow for vgs near 1.4 v,
+room for m5 m6 over the swing at ff hot} 1750 -250 0 0 0.2 0.2 {}
 T {pd clamp, l 0.6 um
 for 3.6 v on the gate} 1410 -690 0 0 0.2 0.2 {}
 T {pd clamp, l 0.6 um
@@ -524,4 +525,3 @@ for 3.6 v on the gate} 1410 -250 0 0 0.2 0.2 {}
 T {wire load estimate} 315 -245 0 0 0.2 0.2 {}
 T {wire load estimate} 775 -385 0 0 0.2 0.2 {}
 T {wire load estimate} 1775 -350 0 0 0.2 0.2 {}
-T {drawn by scripts/draw_schematics.py, edit the script} -1960 -780 0 0 0.2 0.2 {}
