@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each failure met while sizing the driver is kept here with its cause and its fix. The figures come from
-ngspice runs of the whole driver with the kit's corner models, on the sizing named in each note.
+Each failure met while sizing and drawing the driver is kept here with its cause and its fix. The figures
+come from ngspice runs of the whole driver with the kit's corner models, on the sizing named in each note.
 
 Noise at 10 kHz twice the limit
 -------------------------------
@@ -89,3 +89,91 @@ The startup bench was run on a copy with the CMFB error pair's gates swapped (te
 cmfb_pair_swapped.patch). All eight cases at ss_cold failed with the outputs 1.43 V to 1.46 V away from
 VOCM, so a latched state is reported as never settled. A second copy with 40 % of each sink on VBN
 failed the cases at Vicm = 1.8 V with a common-mode error of 14 mV.
+
+Noise budget from the kit's flicker figures
+-------------------------------------------
+
+The per-device summary of ``.noise`` at ss_hot with Vicm = 1.0 V (``signoff sim signoff/gopeli.toml
+noise --corner ss_hot --at vicm=1.0``) gives the budget below, referred to the differential source at
+10 kHz. The input pair's flicker share puts the PMOS coefficient at about 8.8e-25 V2F
+(4800 um2, Cox = 4.67 fF/um2), near nine times the first budget's figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contributor, nV/rtHz
+     - First build
+     - Resized
+   * - 50 Ohm source, Rin and Rf, both sides, rppd flicker included
+     - 8.81
+     - 8.81
+   * - input pair M1/M2 (flicker share)
+     - 6.75 (4.26)
+     - 6.16 (4.25)
+   * - VCMC sinks M3A/M4A
+     - 3.31
+     - 2.54
+   * - top sources M9/M10
+     - 1.99
+     - 1.41
+   * - VBN sinks M3B/M4B
+     - 1.68
+     - 1.29
+   * - OTA in all
+     - 7.96
+     - 6.93
+   * - total
+     - 11.88
+     - 11.22
+
+The pair's flicker is fixed by its held gate area, so the gain came from gm1. The tail went from 510 uA to
+640 uA, and the pair from 4000/1.2 um to 6000/0.8 um at the same area, which raises gm1 and divides every
+later stage's share by it. The sinks were widened to 132 um and 33 um only to carry the extra 64 uA each,
+at the same length and overdrive. The resized driver gives 11.22 nV/rtHz at ss_hot with Vicm = 1.0 V,
+against the revised budget of 11.4 nV/rtHz and the limit of 12.
+
+Three routes were simulated before this one. Degenerating the VCMC sinks with rppd at the same
+compliance voltage cut their flicker share by only about a quarter, because the headroom left no room
+for more than 0.3 V across the resistor, and it would have needed matching resistors in the CMFB
+diodes and the bias cell. Twice the gate area of the top sources (141/11.3 um) gained 0.02 nV/rtHz and
+was not kept. More fingers on the pair (ng = 160 at 4000/1.2 um) raised the well and bulk resistance
+noise and read 0.07 nV/rtHz worse.
+
+Input pair at 0.6 um doubles the offset
+---------------------------------------
+
+The pair at 8000/0.6 um gave 10.9 nV/rtHz at ss_hot, but the offset sigma of 30 seeds at tt rose from
+0.52 mV to 1.14 mV at the same gate area, because the kit's mismatch model grows at short length. At
+6000/0.8 um the offset sigma is 0.77 mV and the noise 11.22 nV/rtHz, and at 4800/1.0 um 0.61 mV and
+11.40 nV/rtHz, at the noise budget's edge. The pair is 6000/0.8 um.
+
+Loop gain at 1 MHz against the margins
+--------------------------------------
+
+A loop gain of 24 dB at 1 MHz needs a loaded GBW of about 46 MHz at ss_hot, and the GBW at ff_cold is
+about twice that of ss_hot. With Cc cut from 15.9 pF to 12.7 pF the differential margin at ff_cold fell
+to 59 degrees and the common-mode margin to 45 degrees. Rz was raised from 8 um to 16 um of rppd (about
+2 kOhm), which moves the zero below the output pole and restored 68 and 62 degrees. Narrowing M11/M12 for
+headroom (below) then took the differential margin at ff_cold to 62 degrees. Cf was raised from 1.2 pF to
+1.9 pF, whose lead in the feedback network gave 70 degrees, at the cost of closed-loop bandwidth (18 MHz
+at ss_hot against the 8 MHz row). Cc is now 11.1 pF (86 um square) for 24.5 dB at ss_hot.
+
+The common-mode margin at ff_cold was then 53.5 degrees, under its 55 degree budget. The error
+amplifier's degeneration RD was lengthened from 4 um to 6 um of rppd, which lowers the loop gain of the
+common-mode loop and gives 57 degrees. Longer RD gave more margin but left the output common mode up to
+10 mV from VOCM at ff_cold with 8 um, against the 10 mV row.
+
+Cascodes in triode over the swing
+---------------------------------
+
+The transient headroom bench found M5/M6 28.5 mV above saturation at ss_hot and 64 mV in triode at ff,
+3.0 V and 105 C, both at Vicm = 1.0 V, where the output stage sources DC into the network and M11/M12
+run at their least current. The margin of M5 is the first-stage output X less VBNC plus the threshold
+of M5, so only X or VBNC can move it, and the sinks below take what VBNC gives. M11/M12 were narrowed from
+28 um to 16 um, which lifts X by the extra gate drive and gives M5 86 mV at ff, 3.0 V and 105 C. That
+squeezed the PMOS cascodes M7/M8 at ss_hot with Vicm = 1.8 V to 31 mV. The VBPC diode MB6 was widened
+from 1.6 um to 2.0 um, which raises VBPC and the cascodes' sources with it, and gives 59 mV. Narrowing
+MB6 instead put M7 42 mV into triode, the wrong direction.
+
+The first transient headroom deck read the device vectors as zero, because a save command given
+before the loop is dropped by each reset. The deck now gives its save list after each reset.

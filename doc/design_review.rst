@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan of the driver was reviewed before design work by readers who had no part in it and who worked
-concrete cases through it by hand. A second reading of the plan added R12. Each finding below gives the
+concrete cases through it by hand. A second reading of the plan added R12. After the first build its
+netlists, operating points and waveforms were read and simulated again at the corners (R13 to R19), and
+one more reader took the revised plan by hand (R20 to R24). Each finding below gives the
 failing case, its severity, the fix, and the bench, row or run of this project that covers it. A finding
 whose test needs a part that is not built yet says so, and that part stands on the pending list.
 
@@ -20,8 +22,10 @@ whose test needs a part that is not built yet says so, and that part stands on t
      - At a source common mode of 0 V each output sources 0.49 mA of DC into the network plus 0.35 mA
        of signal against 0.8 mA from M13/M14, so the output clips at 20 kHz.
      - Source common mode limited to 1.0 V to 1.8 V. M13/M14 carry 1.1 mA each.
-     - Row thd at every corner. ``make crossings`` runs thd at Vicm = 1.0 V and 1.8 V at ff_cold and
-       ss_hot and prints the least M11 current over the cycle (doc/crossings.rst).
+     - Row thd at every corner, and thd at Vicm = 1.0 V and 1.8 V at every corner in ``make crossings``
+       (doc/crossings.rst). The least M11/M12 current over the 2 Vppd cycle at Vicm = 1.0 V to 1.8 V
+       is ``drive_min_ua`` of the headroom bench in signoff/gopeli_schematic.toml, since extraction
+       renumbers the devices.
    * - R2
      - high
      - The DC current in rppd units 2 um wide adds up to 25 nV/rtHz of resistor flicker noise at the
@@ -53,27 +57,24 @@ whose test needs a part that is not built yet says so, and that part stands on t
      - One gate line for the tail and the top sources forces either a triode tail or no room for the
        first-stage output.
      - M9/M10 on their own line VBPS. Headroom checked hot and cold.
-     - Row headroom (project row): every conducting device at least 50 mV above its saturation
-       voltage at Vicm = 1.0 V, 1.5 V and 1.8 V, at every corner. The listing of the tightest devices
-       of each run is its post.log, for example build/signoff/gopeli/spec/headroom/ss_hot/post.log.
+     - Row headroom of signoff/gopeli_schematic.toml, now over transients (R14). The listing of the
+       tightest devices of each run is its post.log, for example
+       build/signoff/gopeli_schematic/spec/headroom/ss_hot/post.log.
    * - R7
      - medium
      - Input devices sized for flicker put a pole near the crossover through Rin and Rf.
      - Cf across each Rf.
-     - Rows noise and pm_dm on the schematic now. The run on the extracted core waits for the drawn
-       core (pending).
+     - Rows noise and pm_dm at every corner on the extracted core.
    * - R8
      - medium
      - With A2 of 10 to 20, the loaded GBW at ss_hot falls below its budget.
      - GBW reached through gm1, Cc about 16 pF.
-     - stb prints ``gbw_mhz`` at every corner with the full load. It is 26 MHz at ss_hot, under the
-       30 MHz budget, while the bandwidth row holds with 9.97 MHz.
+     - Project row gbw at every corner (see R15).
    * - R9
      - medium
      - The offset budget left out the factor 1.52 to the driver input and the rppd ratio mismatch.
      - Offset referred to the driver input, 30 fixed seeds.
-     - Row offset, 30 seeds at tt (sigma 0.51 mV). ``make crossings`` runs it at Vicm = 1.0 V
-       (sigma 0.63 mV). The run on the extracted core waits for the drawn core (pending).
+     - Row offset, 30 seeds at tt on the extracted core. ``make crossings`` runs it at Vicm = 1.0 V.
    * - R10
      - medium
      - At 3.6 V the PD inverter and the clamps see 3.6 V on their gates.
@@ -92,3 +93,83 @@ whose test needs a part that is not built yet says so, and that part stands on t
        final differential output is more than 10 mV from twice its input.
      - Row startup. Its latch check was run on a planted copy and failed as it should
        (doc/design_notes.rst).
+   * - R13
+     - high
+     - Noise at 10 kHz is 11.88 nV/rtHz at ss_hot with Vicm = 1.0 V, 1 % under the limit, because the
+       kit's flicker coefficient is 6 to 40 times the one of the first budget.
+     - Tail up 25 % to 640 uA, input pair at L = 0.8 um with its gate area held, sinks widened for the
+       extra current. The budget is redone from the kit's own figures in doc/design_notes.rst.
+     - Row noise at every corner, and noise at Vicm = 1.0 V, 1.5 V and 1.8 V in ``make crossings``,
+       held to at most 11.4 nV/rtHz in doc/design_notes.rst.
+   * - R14
+     - high
+     - The headroom row read the operating point only. Over a 2 Vppd swing M5/M6 kept 31 mV at ss_hot
+       and went 61 mV into triode at ff, 3.0 V and 105 C.
+     - Headroom taken as the least Vds - Vdsat of every conducting device over 2 Vppd transients at
+       20 kHz and 1 MHz. M11/M12 narrowed to 16 um and the VBPC diode widened to 2 um.
+     - Row headroom of signoff/gopeli_schematic.toml at every corner and at the three crossings
+       (ff at 3.0 V and 105 C, ss with bcs passives, ff with wcs passives), at least 50 mV.
+   * - R15
+     - medium
+     - Loaded GBW was 26 MHz at ss_hot and the loop gain at 1 MHz 19 to 23 dB.
+     - gm1 raised with the tail and the shorter pair, Cc cut to 11.1 pF, Rz raised to about 2 kOhm and
+       Cf to 1.9 pF to hold the margins.
+     - Project rows loop_gain_1m (at least 24 dB) and gbw (at least 30 MHz) at every corner, with
+       pm_dm and pm_cm.
+   * - R16
+     - medium
+     - The CMFB error amplifier takes 408 uA against 40 uA in the first budget.
+     - Its current is kept, since pm_cm needs it, and the supply current at tt stays under 3.6 mA.
+     - Row iq at tt and row pm_cm at every corner.
+   * - R17
+     - medium
+     - The first stage slews +100/-255 uA, so a 1 V step overshoots by 15 % and kicks the output
+       common mode by about 80 mV.
+     - Recorded, to be stated in the datasheet.
+     - Not built yet: the step bench comes with the datasheet (pending).
+   * - R18
+     - medium
+     - The PD inverter sees 3.6 V on its gates in normal operation, and M7/M8 and MB1, MB3, MB5 and MB7
+       see 3.6 V from drain to source in power-down.
+     - Listed as exceptions in the datasheet.
+     - Not built yet: the stress listing over both PD states at ff_cold (pending).
+   * - R19
+     - medium
+     - The core was estimated at 55,000 to 75,000 um2 against 60,000 um2, with 23,000 um2 of MIM.
+     - Cc drawn over the sinks and top sources.
+     - The drawn area, ``gopeli_core.area_um2`` of the lvs check in signoff/gopeli_core.toml.
+   * - R20
+     - high
+     - The first noise route, twice the sink gate area and the CMFB cut to 150 uA, moves the VCMC pole
+       from about 16 MHz to about 4 MHz by hand estimate.
+     - CMFB current kept, no gate area added at VCMC. The sinks were widened only in proportion to
+       their current, at the same length.
+     - Row pm_cm at every corner, ff_cold and ss_cold included, after the resize.
+   * - R21
+     - high
+     - Every bench included spice/gopeli_core.spice, so with the drawn core listed the deck would hold
+       two definitions of gopeli_core and run the schematic while labelled extracted.
+     - Benches in signoff/gopeli.toml include spice/gopeli.spice alone, and the core's netlist comes
+       from sign-off. Probes by instance name moved to signoff/gopeli_schematic.toml.
+     - signoff's run notes no longer list gopeli_core as simulated from its schematic.
+   * - R22
+     - medium
+     - A 1.5 times larger input pair raises Cin from about 11 pF to 16.5 pF, and the Cf that cancels it
+       puts a pole of its own near 9 MHz, close to the 8 MHz bandwidth row at ss_hot.
+     - Pair gate area held at 4,800 um2 per side.
+     - Row bandwidth at every corner on the extracted core.
+   * - R23
+     - medium
+     - The integrator's low-pass case holds over the whole band only, so a wrong upper edge escapes it,
+       and a fit over 10 Hz to 100 MHz reads the band 6 to 11 % high. Dynamic range against 0.3536 Vrms
+       with source-referred noise is 0.42 dB low.
+     - Bands stated with each figure, a flat-noise case added, fit over 1 kHz to 1 MHz, dynamic range
+       from the output full scale over the output noise.
+     - Not built yet: the model's pytest cases and row model_noise at tt (pending with the model).
+   * - R24
+     - medium
+     - The model's THD law misses the input pair's HD3, which grows as f^3 and is about -72 dBc at
+       1 MHz and ss_hot.
+     - Input-pair term added, with Veff from the operating point.
+     - Not built yet: the model against recorded transistor runs at 200 kHz and 1 MHz (pending with the
+       model).
