@@ -5,7 +5,7 @@ LEVELS := spice/gopeli_core.spice spice/gopeli.spice
 BENCHES := function thd noise ac stb offset iq startup
 CORNER ?= tt
 
-.PHONY: netlists views layout sim test crossings clean
+.PHONY: netlists views layout rules picture sim test crossings clean
 
 netlists: $(NETLISTS)
 
@@ -29,6 +29,13 @@ build/gds/gopeli_core.gds: layout/gopeli_core.py
 	@mkdir -p $(@D)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd output=$@ -r $<
 
+# the layout picture of the documents, committed
+picture: build/gds/gopeli_core.gds
+	klayout -zz -r layout/picture.py
+
+rules: build/gds/gopeli_core.gds
+	$(PYTHON_EXE) layout/rules.py $<
+
 # typed-out views, rebuilt so that sign-off can compare them with the committed ones
 views: build/views/benches/headroom.sp
 
@@ -43,9 +50,11 @@ sim: netlists
 	@for bench in $(BENCHES); do signoff sim signoff/gopeli.toml $$bench --corner $(CORNER) || exit 1; done
 	signoff sim signoff/gopeli_schematic.toml headroom --corner $(CORNER)
 
-test: netlists views
+test: netlists views layout
 	python3 -m pytest -q tests
 	@echo "pending:" && cat signoff/pending
+	$(PYTHON_EXE) layout/rules.py build/gds/gopeli_core.gds
+	signoff run signoff/gopeli_core.toml
 	signoff run signoff/gopeli.toml
 	signoff run signoff/gopeli_schematic.toml
 

@@ -1,5 +1,6 @@
 gopeli core open-loop gain
 .include $ROOT/build/netlists/gopeli_bias.spice
+.include $ROOT/build/netlists/gopeli_gain.spice
 
 * supplies and bias
 VDD avdd 0 {vdd}
@@ -7,23 +8,19 @@ VOC vocm 0 {vocm}
 IREF avdd iref {iref}
 VPD pd 0 0
 
+* differential source at rest
+VCM sn 0 {vocm}
+VD sp sn dc 0 ac 1
+RSP sp inp 50
+RSN sn inn 50
+
+* the core in its own feedback network, with the driver's load
 xbias iref pd pdb vbp vbps vbpc vbn vbnc avdd 0 gopeli_bias
 xcore vip vin vop von vop von vocm vbp vbps vbpc vbn vbnc pd pdb avdd 0 gopeli_core
-
-* dc loop through inductors, ac drive through capacitors
-LFP von vip 1e9
-LFN vop vin 1e9
-VDP dp 0 dc 0 ac 0.5
-VDN dn 0 dc 0 ac -0.5
-CDP dp vip 1
-CDN dn vin 1
-
-* load of the driver, network included
+xgain inp inn vip vin vop von 0 gopeli_gain
 RL vop von 10k
 CLP vop 0 10p
 CLN von 0 10p
-RNP vop vocm 3k
-RNN von vocm 3k
 
 .control
 set num_threads=1
@@ -35,7 +32,8 @@ if cm_error > 100
   quit 1
 end
 
-ac dec 10 1 100
+* output over the core's own input difference
+ac dec 10 10 100
 let gain_db = vdb(vop,von) - vdb(vip,vin)
 meas ac dc_gain_db find gain_db at=10
 .endc

@@ -94,7 +94,7 @@ Noise budget from the kit's flicker figures
 -------------------------------------------
 
 The per-device summary of ``.noise`` at ss_hot with Vicm = 1.0 V (``signoff sim signoff/gopeli.toml
-noise --corner ss_hot --at vicm=1.0``) gives the budget below, referred to the differential source at
+noise --corner ss_hot --at vicm=1.0``, on the schematic core before it was drawn) gives the budget below, referred to the differential source at
 10 kHz. The input pair's flicker share puts the PMOS coefficient at about 8.8e-25 V2F
 (4800 um2, Cox = 4.67 fF/um2), near nine times the first budget's figure.
 
@@ -129,8 +129,9 @@ noise --corner ss_hot --at vicm=1.0``) gives the budget below, referred to the d
 The pair's flicker is fixed by its held gate area, so the gain came from gm1. The tail went from 510 uA to
 640 uA, and the pair from 4000/1.2 um to 6000/0.8 um at the same area, which raises gm1 and divides every
 later stage's share by it. The sinks were widened to 132 um and 33 um only to carry the extra 64 uA each,
-at the same length and overdrive. The resized driver gives 11.22 nV/rtHz at ss_hot with Vicm = 1.0 V,
-against the revised budget of 11.4 nV/rtHz and the limit of 12.
+at the same length and overdrive. The resized driver gives 11.22 nV/rtHz at ss_hot with Vicm = 1.0 V on
+the schematic and 11.07 nV/rtHz on the extracted core (doc/crossings.rst), against the revised budget of
+11.4 nV/rtHz and the limit of 12.
 
 Three routes were simulated before this one. Degenerating the VCMC sinks with rppd at the same
 compliance voltage cut their flicker share by only about a quarter, because the headroom left no room
@@ -177,3 +178,45 @@ MB6 instead put M7 42 mV into triode, the wrong direction.
 
 The first transient headroom deck read the device vectors as zero, because a save command given
 before the loop is dropped by each reset. The deck now gives its save list after each reset.
+
+Differential margin lost on the extracted core
+----------------------------------------------
+
+The first full run on the extracted core gave a differential margin of 58.5 degrees at ss_cold, against
+75 degrees on the schematic, with the crossover up from 39 MHz to 54 MHz. The extraction's coupling
+capacitance was not the cause: with every extracted capacitor removed the crossover was 62 MHz. Putting
+the schematic's input pair back into the extracted netlist restored 76 degrees. The extraction writes
+the pair as 120 devices of one finger each, and the kit's model gives these 8.7 pF of gate capacitance
+in all at ss_cold, against 10.0 pF for the one device of 120 fingers in the schematic. Cf, sized
+against the larger input capacitance, then lifted the feedback factor above the crossover.
+
+Rz was shortened from 16 um to 13.5 um of rppd, Cf raised from 1.9 pF to 2.4 pF, and RD lengthened from
+6 um to 7 um for the common-mode loop that the shorter Rz slows. The extracted core then gives 66.6
+degrees at ss_cold and 55.0 degrees of common-mode margin at ff_cold. Smaller Cf made the margin worse
+(51 degrees at ff_cold with 1.0 pF), because its lead is what holds the margin at the cold corners.
+
+Offset on the extracted core
+----------------------------
+
+The offset sigma of 30 seeds at tt is 0.20 mV on the extracted core, against 0.77 mV on the schematic. The
+kit's mismatch model draws width and length offsets of 3 nm per device without area scaling, besides
+the threshold and mobility terms that scale with the gate area. The schematic's pair is one device of
+120 fingers and takes one such draw, while the extraction's 120 one-finger devices take one each, which
+average. The extracted figure is the one of the drawn core, and both meet the 2 mV row.
+
+Open-loop gain bench at ss_cold
+-------------------------------
+
+The core's own bench first closed its DC loop through 1 GH inductors and drove the inputs through 1 F
+capacitors. On the extracted core its operating point failed at ss_cold, in the transient fallback too.
+The bench now runs the core inside the driver's own gain network and takes the gain as the output over
+the core's input difference, which converges at every corner.
+
+Layout of the core
+------------------
+
+The kit's DRC allows at most 5625 um2 of MIM in one device (MIM.g), so each Cc is drawn as two parallel
+units of 86 x 43 um. The CMFB error pair ME1/ME2 has its bulks on the two tail halves CTA and CTB, so the
+halves cannot share a well. They are drawn in wells of their own, mirrored about the axis with a dummy at
+each end, instead of interdigitated. The tail M0 is split into two halves of five fingers beside the
+top sources, since the axis of the pair row holds no third device. The drawn core is 54,901 um2.

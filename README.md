@@ -9,68 +9,98 @@ output common mode at the VOCM pin, and a wide-swing cascode bias generator fed 
 every current.
 
 ```
-            +---------------+          +--------------------------+
-  INP ----->|  gopeli_gain  |-- VIP -->|        gopeli_ota        |-- VOP --+------> OUTP
-            |  Rin 1k       |          |  folded cascode, PMOS    |         |
-  INN ----->|  Rf 2k, Cf    |-- VIN -->|  pair, Miller CS output  |-- VON --|--+---> OUTN
-            |  per side     |<-- VOP --+--------------------------+         |  |
-            +---------------+<-- VON               ^ VCMC                   |  |
-                                                   |                        |  |
-  VOCM ---------------------------------->+-----------------+<--- VSP ------+  |
-                                          |   gopeli_cmfb   |<--- VSN ---------+
-                                          +-----------------+
+            +---------------+          +==========================+
+  INP ----->|  gopeli_gain  |-- VIP -->||       gopeli_ota       ||-- VOP --+------> OUTP
+            |  Rin 1k       |          ||  folded cascode, PMOS  ||         |
+  INN ----->|  Rf 2k, Cf    |-- VIN -->||  pair, Miller CS out   ||-- VON --|--+---> OUTN
+            |  per side     |<-- VOP --||                        ||         |  |
+            +---------------+<-- VON   ||          ^ VCMC        ||         |  |
+                                       ||  +-----------------+   ||<- VSP --+  |
+  VOCM ------------------------------->||  |   gopeli_cmfb   |   ||<- VSN -----+
+                                       ||  +-----------------+   ||
+                                       +==== gopeli_core, drawn ==+
             +---------------+
-  IREF ---->|  gopeli_bias  |--- VBP VBPS VBPC VBN VBNC PDB ---> ota and cmfb
+  IREF ---->|  gopeli_bias  |--- VBP VBPS VBPC VBN VBNC PDB ---> core
   PD ------>|               |
             +---------------+
 ```
 
 The design is driven by the input-referred noise budget of the folded-cascode stage. The folding sinks run
 at about 0.8 V of overdrive with a length of 14 um, so that their transconductance is a fifth of the input
-pair's and their flicker noise is small, and the PMOS input pair is 4000/1.2 um per side for flicker noise.
-The reasons for each size stand beside the device in the schematics, and doc/design_notes.rst keeps the
-failures met while sizing.
+pair's and their flicker noise is small, and the PMOS input pair has 4800 um2 of gate per side for flicker
+noise, at a length of 0.8 um for its transconductance. The reasons for each size stand beside the device
+in the schematics, and doc/design_notes.rst keeps the failures met while sizing and drawing.
+
+The OTA and its common-mode feedback are drawn as one core, gopeli_core, by layout/gopeli_core.py from the
+kit's PCells: a common-centroid input pair in two rows with dummies and its own well ring, the folding
+sinks in one common-centroid row beside the CMFB diodes, the cascodes and top sources interdigitated on
+the axis, the output devices mirrored at the outer edges, and the Miller capacitors over the NMOS rows.
+The core is 54,901 um2. The bias generator and the gain network are not drawn yet and are simulated as
+schematics with estimated wire loads.
+
+![gopeli_core layout](doc/images/gopeli_core_layout.png)
 
 ## Results
 
-All figures come from the last `signoff run signoff/gopeli.toml` on this tree, on the schematic netlists
-with junction areas and estimated wire loads. The core is not drawn yet, so no figure comes from an
-extracted layout. Rows marked pending stand in signoff/pending.
+The figures below come from the last runs of `signoff run` on this tree: signoff/gopeli.toml for the
+specification's rows, with the extracted core and the bias and gain cells as schematics,
+signoff/gopeli_schematic.toml for the headroom listing on the schematic netlists, and
+signoff/gopeli_core.toml for the drawn core alone. Rows marked pending stand in signoff/pending.
 
-| Row | Limit | Worst | Corner | Status |
-|---|---|---|---|---|
-| function_tt, gain at tt | 1.99 to 2.01 | 1.9998 | tt | met |
-| function, gain | 1.99 to 2.01 | 1.9996 | ss_hot | met |
-| vocm, output common-mode error | at most 10 mV | 3.46 mV | ff_cold | met |
-| thd, 2 Vppd at 20 kHz | at most -80 dBc | -97.6 dBc | ss_hot | met |
-| thd_stretch | at most -88 dBc | -97.6 dBc | ss_hot | met (stretch) |
-| noise at 10 kHz | at most 12 nV/rtHz | 11.73 nV/rtHz | ss_hot | met |
-| bandwidth, closed loop | at least 8 MHz | 9.97 MHz | ss_hot | met |
-| pm_dm, differential loop | at least 60 deg | 74.2 deg | ff_cold | met |
-| pm_cm, common-mode loop | at least 50 deg | 61.3 deg | ff_cold | met |
-| startup | at most 10 us | 2.35 us | ss_cold | met |
-| offset, sigma of 30 seeds | at most 2 mV | 0.51 mV | tt | met on the schematic, extracted core pending |
-| iq, supply current | at most 3.8 mA | 3.45 mA | tt | met |
-| dr, dynamic range from the model | at least 88 dB | not measured | | pending, model not built |
-| dr_stretch | at least 91 dB | not measured | | pending, model not built |
-| model_noise, model against .noise | at most 10 % | not measured | | pending, model not built |
-| headroom (project row) | at least 50 mV | 68.2 mV | ss_hot | met |
-| iref_pd (project row) | 0 V to 3.0 V | 0.017 V | ff_cold | met |
+| Row | Limit | Worst | Corner | Source | Status |
+|---|---|---|---|---|---|
+| function_tt, gain at tt | 1.99 to 2.01 | 1.9998 | tt | extracted core | met |
+| function, gain | 1.99 to 2.01 | 1.9997 | ss_hot | extracted core | met |
+| vocm, output common-mode error | at most 10 mV | 6.39 mV | ff_cold | extracted core | met |
+| thd, 2 Vppd at 20 kHz | at most -80 dBc | -95.8 dBc | ss_hot | extracted core | met |
+| thd_stretch | at most -88 dBc | -95.8 dBc | ss_hot | extracted core | met (stretch) |
+| noise at 10 kHz | at most 12 nV/rtHz | 10.91 nV/rtHz | ss_hot | extracted core | met |
+| bandwidth, closed loop | at least 8 MHz | 15.9 MHz | ss_hot | extracted core | met |
+| pm_dm, differential loop | at least 60 deg | 66.6 deg | ss_cold | extracted core | met |
+| pm_cm, common-mode loop | at least 50 deg | 55.0 deg | ff_cold | extracted core | met |
+| startup | at most 10 us | 2.35 us | ss_hot | extracted core | met |
+| offset, sigma of 30 seeds | at most 2 mV | 0.20 mV | tt | extracted core | met |
+| iq, supply current | at most 3.8 mA | 3.57 mA | tt | extracted core | met |
+| dr, dynamic range from the model | at least 88 dB | not measured | | | pending, model not built |
+| dr_stretch | at least 91 dB | not measured | | | pending, model not built |
+| model_noise, model against .noise | at most 10 % | not measured | | | pending, model not built |
+| loop_gain_1m (project row) | at least 24 dB | 24.48 dB | ss_hot | extracted core | met |
+| gbw (project row) | at least 30 MHz | 48.6 MHz | ss_hot | extracted core | met |
+| iref_pd (project row) | 0 V to 3.0 V | 0.017 V | ff_cold | extracted core | met |
+| headroom (project row) | at least 50 mV | 59.2 mV | ff_cold_wcs | schematic | met |
+| dc_gain of the core (own row) | at least 80 dB | 95.8 dB | ss_hot | extracted core | met |
+| core DRC, LVS, area | zero errors, match | 54,901 um2 | | drawn core | met |
 
-The crossings that the specification's ranges allow (fast and hot at 3.0 V, slow transistors with fast
-passives and the reverse, and Vicm = 1.0 V and 1.8 V for thd, noise and stb) are run by `make crossings`
-outside CI. Its last results are in doc/crossings.rst, where every case met its rows. The noise row has
-about 1 % of margin at ss_hot with Vicm = 1.0 V (11.88 nV/rtHz).
+The headroom row takes the least drain-source voltage above saturation of every conducting device over
+2 Vppd transients at 20 kHz and 1 MHz, at Vicm = 1.0 V, 1.5 V and 1.8 V, at the four corners and at the
+three crossings that the specification's ranges allow (fast and hot at 3.0 V, slow transistors with fast
+passives and the reverse). It runs on the schematic netlists because it probes devices by instance name,
+which extraction renumbers, and extraction adds capacitance alone. The offset of the extracted core is a
+quarter of the schematic's 0.77 mV, for the reason given in the design notes.
+
+`make crossings` runs thd, noise and stb at Vicm = 1.0 V and 1.8 V at every corner, and function, stb and
+noise at the three crossings, on the extracted core, outside CI. Its last results are in
+doc/crossings.rst, where every case met its rows. Noise at 10 kHz is at most 11.07 nV/rtHz there (ss_hot,
+Vicm = 1.0 V), inside the plan's revised budget of 11.4 nV/rtHz. The common-mode margin there is 52.8 degrees at ff with
+3.0 V and 105 C, and 54.4 degrees at ff_cold with Vicm = 1.0 V, under the plan's budget of 55 degrees and
+above the 50 degree row.
+
+This IP has no logic. The PD pin drives an analog inverter, so no logic bench, reset test or OpenROAD flow
+applies.
 
 ## Use
 
     make sim        # the whole driver at tt (CORNER=ss_hot for another corner), every bench's figures
-    make test       # what CI runs: pytest, then signoff run on signoff/gopeli.toml
+    make test       # what CI runs: pytest, the layout rule script, then signoff run on each configuration
+    make crossings  # the crossings outside CI, written to doc/crossings.rst
 
-`make netlists` builds the leaf netlists from the schematics into build/netlists. The schematics are drawn
-by scripts/draw_schematics.py, and `make schematics` redraws them. benches/headroom.sp is typed out from
-the netlists by `python3 -m gopeli.headroom deck`. Sign-off compares both committed views with freshly
-built ones.
+`make netlists` builds the leaf netlists from the schematics in xschem/ into build/netlists, and the core's
+netlist for LVS without the estimated wire loads. `make layout` writes build/gds/gopeli_core.gds from
+layout/gopeli_core.py, `make rules` measures LU.b and the wide-metal spacing rules on it with
+layout/rules.py, and `make picture` redraws doc/images/gopeli_core_layout.png from it.
+benches/headroom.sp is typed out from the netlists by `python3 -m gopeli.headroom deck`, and sign-off
+compares the committed deck with a freshly built one. `signoff extract signoff/gopeli_core.toml
+gopeli_core` runs LVS on the core in seconds while drawing.
 
 ## Tools
 
@@ -81,6 +111,8 @@ The project needs these on the machine:
 | signoff, the project's sign-off | 1.6c |
 | ngspice | 45 |
 | xschem | 3.4.7 |
+| KLayout, with its Python module in PYTHON_EXE | 0.30.8 |
+| Magic and netgen, used by signoff | 8.3.629, 1.5.321 |
 | IHP SG13G2 process kit under PDK_ROOT | as installed with this machine |
 | Python | 3.11 |
 | numpy, scipy, pytest | 2.4.6, 1.17.1, 9.2.0 (requirements.txt) |
