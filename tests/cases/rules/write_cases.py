@@ -4,6 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+# kit layers typed again here, so that a wrong number in the rule script is caught
 ACTIV = (1, 0)
 NSD = (7, 0)
 METAL1 = (8, 0)
