@@ -42,10 +42,11 @@ schematics with estimated wire loads.
 
 ## Results
 
-The figures below come from the last runs of `signoff run` on this tree: signoff/gopeli.toml for the
-specification's rows, with the extracted core and the bias and gain cells as schematics,
-signoff/gopeli_schematic.toml for the headroom listing on the schematic netlists, and
-signoff/gopeli_core.toml for the drawn core alone. Rows marked pending stand in signoff/pending.
+The figures below come from the three `signoff run` calls of the last `bash .ci/run` on a clean clone of
+this tree: signoff/gopeli.toml for the specification's rows, with the extracted core and the bias and
+gain cells as schematics (SIGNOFF OPEN, only the model's rows open), signoff/gopeli_schematic.toml for
+the headroom listing on the schematic netlists (SIGNOFF PASS), and signoff/gopeli_core.toml for the drawn
+core alone (SIGNOFF PASS). Rows marked pending stand in signoff/pending.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
