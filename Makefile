@@ -1,6 +1,7 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := gopeli_ota gopeli_cmfb gopeli_bias gopeli_gain
-NETLISTS := $(CELLS:%=build/netlists/%.spice) build/netlists/gopeli_core.spice
+LEAVES := $(CELLS:%=build/netlists/%.spice)
+NETLISTS := $(LEAVES) build/netlists/gopeli_core.spice
 LEVELS := spice/gopeli_core.spice spice/gopeli.spice
 BENCHES := function thd noise ac stb offset iq startup
 CORNER ?= tt
@@ -39,9 +40,9 @@ rules: build/gds/gopeli_core.gds
 # typed-out views, rebuilt so that sign-off can compare them with the committed ones
 views: build/views/benches/headroom.sp
 
-build/views/benches/headroom.sp: $(CELLS:%=build/netlists/%.spice) $(LEVELS) gopeli/headroom.py
+build/views/benches/headroom.sp: $(LEAVES) $(LEVELS) gopeli/headroom.py
 	@mkdir -p $(@D)
-	python3 -m gopeli.headroom deck $(CELLS:%=build/netlists/%.spice) $(LEVELS) > $@
+	python3 -m gopeli.headroom deck $(LEAVES) $(LEVELS) > $@
 
 benches/headroom.sp: build/views/benches/headroom.sp
 	cp $< $@
@@ -53,7 +54,7 @@ sim: netlists
 test: netlists views layout
 	python3 -m pytest -q tests
 	@echo "pending:" && cat signoff/pending
-	$(PYTHON_EXE) layout/rules.py build/gds/gopeli_core.gds
+	$(MAKE) rules
 	signoff run signoff/gopeli_core.toml
 	signoff run signoff/gopeli.toml
 	signoff run signoff/gopeli_schematic.toml
