@@ -3,10 +3,11 @@ CELLS := gopeli_ota gopeli_cmfb gopeli_bias gopeli_gain
 LEAVES := $(CELLS:%=build/netlists/%.spice)
 NETLISTS := $(LEAVES) build/netlists/gopeli_core.spice
 LEVELS := spice/gopeli_core.spice spice/gopeli.spice
-BENCHES := function thd noise ac stb offset iq startup
+BENCHES := function thd noise ac stb offset iq startup step distortion model
+PLOT_CORNERS := tt ss_cold ss_hot ff_cold
 CORNER ?= tt
 
-.PHONY: netlists views layout rules picture sim test crossings clean
+.PHONY: netlists views layout rules picture plots characteristics sim test release crossings stress model-compare clean
 
 netlists: $(NETLISTS)
 
@@ -38,13 +39,20 @@ rules: build/gds/gopeli_core.gds
 	$(PYTHON_EXE) layout/rules.py $<
 
 # typed-out views, rebuilt so that sign-off can compare them with the committed ones
-views: build/views/benches/headroom.sp
+views: build/views/benches/headroom.sp build/views/benches/stress.sp
 
 build/views/benches/headroom.sp: $(LEAVES) $(LEVELS) gopeli/headroom.py
 	@mkdir -p $(@D)
 	python3 -m gopeli.headroom deck $(LEAVES) $(LEVELS) > $@
 
 benches/headroom.sp: build/views/benches/headroom.sp
+	cp $< $@
+
+build/views/benches/stress.sp: $(LEAVES) $(LEVELS) gopeli/stress.py gopeli/headroom.py
+	@mkdir -p $(@D)
+	python3 -m gopeli.stress deck $(LEAVES) $(LEVELS) > $@
+
+benches/stress.sp: build/views/benches/stress.sp
 	cp $< $@
 
 sim: netlists
@@ -59,8 +67,42 @@ test: netlists views layout
 	signoff run signoff/gopeli.toml
 	signoff run signoff/gopeli_schematic.toml
 
+# the release bars, under which nothing may be open
+release: netlists views layout
+	signoff run signoff/gopeli_core.toml --release
+	signoff run signoff/gopeli.toml --release
+	signoff run signoff/gopeli_schematic.toml --release
+
 crossings: netlists
 	python3 -m gopeli.crossings
+
+# curves of the datasheet, committed; the thd plot reads the model-compare runs
+plots: netlists layout
+	@for corner in $(PLOT_CORNERS); do for bench in ac stb step model; do \
+		signoff sim signoff/gopeli.toml $$bench --corner $$corner --out build/plots/$${bench}_$$corner || exit 1; \
+	done; done
+	python3 -m gopeli.plot_loop --ac $(PLOT_CORNERS:%=build/plots/ac_%) --stb $(PLOT_CORNERS:%=build/plots/stb_%) --out-dir doc/images
+	python3 -m gopeli.plot_step $(PLOT_CORNERS:%=build/plots/step_%) --out doc/images/step_response.png
+	python3 -m gopeli.plot_model noise $(foreach corner,$(PLOT_CORNERS),build/plots/model_$(corner)/spec/model/$(corner)) --out doc/images/noise_density.png
+	python3 -m gopeli.plot_model distortion build/compare/tt/spec/compare/tt build/compare/ss_hot/spec/compare/ss_hot --out doc/images/thd.png
+
+# the datasheet's table, typed out from the values of the last signoff run of each configuration
+characteristics:
+	python3 -m gopeli.datasheet gopeli=build/signoff/gopeli/spec/values.csv \
+		gopeli_schematic=build/signoff/gopeli_schematic/spec/values.csv \
+		gopeli_core=build/signoff/gopeli_core/spec/values.csv > build/characteristics.rst
+	cp build/characteristics.rst doc/characteristics.rst
+
+# records outside ci, written to doc/
+stress: netlists
+	signoff sim signoff/gopeli_schematic.toml stress --corner ff_cold --out build/stress
+	python3 -m gopeli.stress table build/stress/spec/stress/ff_cold/stress.txt --corner ff_cold > build/stress/stress.rst
+	cp build/stress/stress.rst doc/stress.rst
+
+model-compare: netlists layout
+	signoff sim compare/gopeli_compare.toml compare --corner tt --out build/compare/tt
+	signoff sim compare/gopeli_compare.toml compare --corner ss_hot --out build/compare/ss_hot
+	python3 -m gopeli.model record build/compare/tt/spec/compare/tt build/compare/ss_hot/spec/compare/ss_hot > doc/model_compare.rst
 
 clean:
 	rm -rf build

@@ -46,5 +46,10 @@ let bw_mhz = f3db/1e6
 let peaking_db = peak_db - lf_db
 echo "peaking_db = $&peaking_db"
 echo "bw_mhz = $&bw_mhz"
+
+* response for the loop plots
+set wr_singlescale
+set wr_vecnames
+wrdata closed_loop.txt gain_db
 .endc
 .end

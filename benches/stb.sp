@@ -107,5 +107,10 @@ echo "pm_cm_deg = $&pm_cm_deg"
 echo "gbw_mhz = $&gbw_mhz"
 echo "fc_dm_mhz = $&fc_dm_mhz"
 echo "fc_cm_mhz = $&fc_cm_mhz"
+
+* responses for the loop plots
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt tdm_db tdm_ph tcm_db tcm_ph
 .endc
 .end

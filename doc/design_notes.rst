@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each failure met while sizing and drawing the driver is kept here with its cause and its fix. The figures
-come from ngspice runs of the whole driver with the kit's corner models, on the sizing named in each note.
+Each failure met while sizing, drawing and modelling the driver is kept here with its cause and its
+fix. The figures come from ngspice runs of the whole driver with the kit's corner models, on the sizing
+named in each note.
 
 Noise at 10 kHz twice the limit
 -------------------------------
@@ -220,3 +221,83 @@ units of 86 x 43 um. The CMFB error pair ME1/ME2 has its bulks on the two tail h
 halves cannot share a well. They are drawn in wells of their own, mirrored about the axis with a dummy at
 each end, instead of interdigitated. The tail M0 is split into two halves of five fingers beside the
 top sources, since the axis of the pair row holds no third device. The drawn core is 54,901 um2.
+
+Error and noise model
+---------------------
+
+The model (gopeli/model.py) fits the source-referred ``.noise`` density of each corner to k^2/f + Vw^2 by
+least squares over 1 kHz to 1 MHz, weighting each point by its own level so that the white floor counts
+as much as the flicker end. At tt the fit gives k = 0.46 uV and Vw = 8.02 nV/rtHz, a flicker corner of
+3.3 kHz, and its integral over 1 kHz to 1 MHz is 8.10 uV against 8.16 uV from ngspice's own integral of
+the same run, an error of 0.77 % (``signoff sim signoff/gopeli.toml model --corner tt``). At ss_hot it
+gives Vw = 9.63 nV/rtHz and 91.6 dB of dynamic range, so the white floor and not the flicker sets the
+dynamic range, as the plan expected. The three source common modes differ by under 0.05 dB, because the
+10 um rppd units add little flicker noise even at Vicm = 1.0 V.
+
+The THD law was compared with transistor transients at tt and ss_hot (``make model-compare``,
+doc/model_compare.rst). The model takes the output stage's HD3 from one 100 kHz transient and scales it
+with A^2 and with the inverse of the loop gain. It is within 0.1 dB at 20 kHz and 200 kHz at full scale,
+but 3.1 to 3.2 dB pessimistic at 1 MHz, and 5 to 6 dB pessimistic at 1 MHz with half or a quarter of
+full scale. The output-stage term is the one that does not fit: the transistors' HD3 rises by 11.4 dB
+from 200 kHz to 1 MHz where the inverse of the loop gain rises by 14 dB, and it falls by about 14 dB per
+halving of the amplitude where A^2 gives 12 dB. The input pair's term is about -86 dBc at 1 MHz and
+ss_hot, against the plan's -72 dBc, because the resized pair runs at 48.6 MHz of loaded GBW rather than
+26 MHz. It lies 20 dB or more under the output stage's term at every compared point, so the fit of its
+constant c over the runs lands on the strong-inversion bound of 32. The model therefore errs on the
+safe side above 200 kHz.
+
+Second harmonic with mismatch
+-----------------------------
+
+The symmetric circuit makes no second harmonic, so HD2 is taken from a fixed-seed mismatch run of ten
+samples at tt on the extracted core (the distortion bench). THD at 20 kHz lay between -104.0 and
+-103.8 dBc and was set by HD3, while HD2 stayed below -134 dBc. At 1 MHz HD2 rose to between -120 and
+-105 dBc, and THD stayed between -72.7 and -72.5 dBc, still set by HD3. A run of the 1 MHz case with a
+1 ns step changed its harmonics by under 0.01 dB against the bench's 2 ns. The model's own transient
+takes the same seeds (row thd_model_mismatch), so its HD2 comes from mismatch too.
+
+Step response and settling
+--------------------------
+
+The step bench drives a full-scale 2 V differential step with 10 ns edges and holds each level for
+4 us. At the four corners the slew rate is 9.2 V/us (ss_hot) to 11.7 V/us (ff_cold) in both directions,
+the overshoot 6.1 % to 11.4 %, and the output common mode kicks by 196 mV to 244 mV, because the first
+stage sources 100 uA but sinks about 255 uA while it slews. This kick is 2.4 to 3 times the 80 mV that
+the plan gave for a 1 V step, and the datasheet states the full-scale figure. The output settles to
+0.24 mV in at most 291 ns (ss_hot), and in 295 ns at Vicm = 1.0 V. The band is only about twice reltol
+times the output, so the result was checked at tt with reltol = 1e-5 and with a 0.5 ns step, and it
+moved by under 0.4 ns. During a full-scale step each output briefly reaches 0.78 V to 0.86 V at the low
+end and 2.02 V to 2.04 V at the high end, outside the 1.0 V to 2.0 V swing of the headroom row. The
+settling figure includes the recovery from that excursion, and no device margin is judged during steps.
+
+Device stress
+-------------
+
+The stress bench runs the whole driver at ff_cold on the schematic netlists, with PD asserted and
+released through 10 ns edges and a 100 kHz sine at twice full scale. In normal operation only the PD
+inverter MI1/MI2 sees more than 3.3 V, with 3.60 V on its gate. In power-down the clamps MK1 to MK5,
+MC1 to MC4 and MEC take the whole supply on their gates, and M7/M8, MB1, MB3, MB5 and MB7 sit between
+lines clamped to opposite rails. M13/M14 reach 3.09 V from drain to source in normal operation.
+
+The 5 us after each PD edge were first left out of the listing. A run with the waveforms written out
+showed that they hold stress above the supply itself: at release VBNC undershoots to -0.25 V and gives
+MB7 3.85 V from drain to source for about 0.5 us, M7/M8 reach 3.73 V and MB5 3.65 V, and the folding
+nodes and the tail rise to 3.56 V for about 0.4 us. At assertion T1/T2 overshoot AVDD by 0.1 V. These
+windows are now a third state of the listing, PD transition, and each device above 3.3 V there is a
+listed exception with its cause. The supply-crossing peaks last under 1 us for each PD edge.
+
+An input of three times full scale clips the outputs at 3.6 V and pulls X1/X2 to AVDD. M11/M12 then
+see 3.60 V from gate to source, MC1/MC2 3.60 V from drain to source and M13/M14 3.42 V, in normal
+operation. Twice full scale keeps the outputs linear (1.988 V peak against 2.000 V). The datasheet
+therefore limits the differential input to twice full scale at 3.6 V in its absolute ratings.
+
+Model fault
+-----------
+
+The planted circuit fault that must move a figure of the model first drew the six rppd units 1 um wide
+with the same number of squares. It lowered the model's dynamic range at ss_hot only from 91.6 dB to
+90.7 dB, because the kit's rppd flicker at Vicm = 1.0 V is 16.7 nV/rtHz at 10 kHz for 1 um units,
+smaller than the review's estimate for 2 um units, although it moves the flicker corner to 29 kHz. The fault
+kept is the slip of one digit in the width alone, 1 um units at their 38.2 um length, which makes each
+resistor about ten times its value and lowers the dynamic range to 82.5 dB at ss_hot and 85.5 dB at
+ff_cold.

@@ -5,8 +5,7 @@ The plan of the driver was reviewed before design work by readers who had no par
 concrete cases through it by hand. A second reading of the plan added R12. After the first build its
 netlists, operating points and waveforms were read and simulated again at the corners (R13 to R19), and
 one more reader took the revised plan by hand (R20 to R24). Each finding below gives the
-failing case, its severity, the fix, and the bench, row or run of this project that covers it. A finding
-whose test needs a part that is not built yet says so, and that part stands on the pending list.
+failing case, its severity, the fix, and the bench, row or run of this project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -79,7 +78,9 @@ whose test needs a part that is not built yet says so, and that part stands on t
      - medium
      - At 3.6 V the PD inverter and the clamps see 3.6 V on their gates.
      - L of at least 0.6 um on every switch, exceptions listed in the datasheet.
-     - Not built yet: the stress listing over the ff_cold transients and the datasheet are pending.
+     - Project row stress in signoff/gopeli_schematic.toml: the listing over ff_cold transients with PD
+       toggled and a 2 times overdrive counts every device above 3.3 V that is not a listed exception.
+       The exceptions stand in the datasheet's absolute ratings, and doc/stress.rst holds the listing.
    * - R11
      - medium
      - A power-down that opens the IREF path forces 10 uA into an open pin.
@@ -125,14 +126,17 @@ whose test needs a part that is not built yet says so, and that part stands on t
      - medium
      - The first stage slews +100/-255 uA, so a 1 V step overshoots by 15 % and kicks the output
        common mode by about 80 mV.
-     - Recorded, to be stated in the datasheet.
-     - Not built yet: the step bench comes with the datasheet (pending).
+     - Recorded and stated in the datasheet.
+     - The step bench at every corner prints the slew rate both ways, the overshoot, the output
+       common-mode kick and the settling to 0.24 mV, and project row settling holds the datasheet's
+       maximum of 350 ns.
    * - R18
      - medium
      - The PD inverter sees 3.6 V on its gates in normal operation, and M7/M8 and MB1, MB3, MB5 and MB7
        see 3.6 V from drain to source in power-down.
      - Listed as exceptions in the datasheet.
-     - Not built yet: the stress listing over both PD states at ff_cold (pending).
+     - Project row stress at ff_cold, over normal operation, power-down and the 5 us after each PD
+       edge (see R10).
    * - R19
      - medium
      - The core was estimated at 55,000 to 75,000 um2 against 60,000 um2, with 23,000 um2 of MIM.
@@ -165,11 +169,12 @@ whose test needs a part that is not built yet says so, and that part stands on t
        with source-referred noise is 0.42 dB low.
      - Bands stated with each figure, a flat-noise case added, fit over 1 kHz to 1 MHz, dynamic range
        from the output full scale over the output noise.
-     - Not built yet: the model's pytest cases and row model_noise at tt (pending with the model).
+     - tests/test_model.py (the four known answers, a reversed band, a band outside the data, a
+       missing and a garbled file) and row model_noise at tt, from the model bench.
    * - R24
      - medium
      - The model's THD law misses the input pair's HD3, which grows as f^3 and is about -72 dBc at
        1 MHz and ss_hot.
      - Input-pair term added, with Veff from the operating point.
-     - Not built yet: the model against recorded transistor runs at 200 kHz and 1 MHz (pending with the
-       model).
+     - ``make model-compare``, recorded in doc/model_compare.rst: the model against transistor runs
+       at 200 kHz and 1 MHz, at tt and ss_hot.

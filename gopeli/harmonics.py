@@ -3,6 +3,7 @@ from __future__ import annotations
 import argparse
 import math
 import os
+import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -18,6 +19,7 @@ OUTN = "v(outn)"
 # reported figures
 HIGHEST_HARMONIC = 9
 FLOOR_DBC = -300.0
+TAG = re.compile(r"^[A-Za-z0-9]+$")
 
 # Allow a millionth of the window in record length, a hundredth of a step off a uniform grid and
 # a hundredth of a sample of drift over the window, because wrdata prints times with 9 significant digits.
@@ -250,6 +252,33 @@ def measure_file(path, f0: float, periods: int, pos: str = OUTP, neg: str = OUTN
         raise HarmonicsError(f"{path}: {exc}") from None
 
 
+def _figures(result: HarmonicsResult, tag: str | None = None) -> list[str]:
+    suffix = f"_{tag}" if tag else ""
+    return [
+        f"thd{suffix}_dbc = {result.thd_dbc:.4f}",
+        f"hd2{suffix}_dbc = {result.hd2_dbc:.4f}",
+        f"hd3{suffix}_dbc = {result.hd3_dbc:.4f}",
+        f"fund{suffix}_vppd = {result.fund_vppd:.7g}",
+    ]
+
+
+def _records(parser, records) -> list[tuple[str, float, str]]:
+    checked = []
+    for tag, f0_text, path in records:
+        if not TAG.match(tag):
+            parser.error(f"--record tag '{tag}' must be letters and digits only")
+        if tag in [seen for seen, _, _ in checked]:
+            parser.error(f"--record tag '{tag}' is given twice")
+        try:
+            f0 = float(f0_text)
+        except ValueError:
+            parser.error(f"--record {tag}: f0 must be a frequency in Hz, got '{f0_text}'")
+        if not (math.isfinite(f0) and f0 > 0):
+            parser.error(f"--record {tag}: f0 must be a positive frequency, got '{f0_text}'")
+        checked.append((tag, f0, path))
+    return checked
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(
         prog="python3 -m gopeli.harmonics",
@@ -257,19 +286,47 @@ def main(argv=None) -> int:
         "wrdata file (set wr_singlescale, set wr_vecnames).",
     )
     parser.add_argument("file", nargs="?", help=f"wrdata file (default $SIGNOFF_DIR/{WAVE_FILE})")
-    parser.add_argument("--f0", type=float, required=True, help="fundamental frequency in Hz")
+    parser.add_argument("--f0", type=float, help="fundamental frequency in Hz")
+    parser.add_argument(
+        "--record", nargs=3, action="append", metavar=("TAG", "F0", "FILE"),
+        help="a file at its own fundamental, with figures named thd_TAG_dbc and the like. "
+        "Repeat it for more files. It replaces FILE and --f0.",
+    )
     parser.add_argument("--periods", type=int, default=4, help="whole periods analysed at the record end")
     parser.add_argument("--pos", default=OUTP, help=f"positive output column (default {OUTP})")
     parser.add_argument("--neg", default=OUTN, help=f"negative output column (default {OUTN})")
     parser.add_argument("--hmax", type=int, default=HIGHEST_HARMONIC, help="highest harmonic in THD")
     args = parser.parse_args(argv)
 
-    if not (math.isfinite(args.f0) and args.f0 > 0):
-        parser.error(f"--f0 must be a positive frequency, got {args.f0:g}")
     if args.periods < 1:
         parser.error("--periods must be at least 1")
     if args.hmax < 3:
         parser.error("--hmax must be at least 3")
+
+    # tagged records
+    if args.record:
+        if args.file is not None or args.f0 is not None:
+            parser.error("--record carries its own f0 and file, so FILE and --f0 cannot be given with it")
+        records = _records(parser, args.record)
+        lines, failed = [], False
+        for tag, f0, path in records:
+            try:
+                result = measure_file(path, f0, args.periods, args.pos, args.neg, args.hmax)
+            except HarmonicsError as exc:
+                print(f"gopeli.harmonics: error: {tag}: {exc}", file=sys.stderr)
+                failed = True
+                continue
+            lines += _figures(result, tag)
+        if failed:
+            return 1
+        print("\n".join(lines))
+        return 0
+
+    # single record
+    if args.f0 is None:
+        parser.error("--f0 is required without --record")
+    if not (math.isfinite(args.f0) and args.f0 > 0):
+        parser.error(f"--f0 must be a positive frequency, got {args.f0:g}")
     path = args.file
     if path is None:
         if not os.environ.get("SIGNOFF_DIR"):
@@ -282,10 +339,7 @@ def main(argv=None) -> int:
         print(f"gopeli.harmonics: error: {exc}", file=sys.stderr)
         return 1
 
-    print(f"thd_dbc = {result.thd_dbc:.4f}")
-    print(f"hd2_dbc = {result.hd2_dbc:.4f}")
-    print(f"hd3_dbc = {result.hd3_dbc:.4f}")
-    print(f"fund_vppd = {result.fund_vppd:.7g}")
+    print("\n".join(_figures(result)))
     return 0
 
 

@@ -17,8 +17,8 @@ class HeadroomError(ValueError):
     pass
 
 
-def read_subcircuits(paths):
-    subcircuits = {}
+def read_netlists(paths):
+    cells = {}
     for path in paths:
         text = Path(path).read_text()
         lines = []
@@ -35,13 +35,18 @@ def read_subcircuits(paths):
             keyword = fields[0].lower()
             if keyword == ".subckt":
                 name = fields[1].lower()
-                subcircuits[name] = []
+                cells[name] = ([f.lower() for f in fields[2:] if "=" not in f], [])
             elif keyword == ".ends":
                 name = None
             elif name is not None and keyword.startswith("x"):
-                nodes = [f for f in fields[1:] if "=" not in f]
-                subcircuits[name].append((keyword, nodes[-1].lower()))
-    return subcircuits
+                nodes = [f.lower() for f in fields[1:] if "=" not in f]
+                cells[name][1].append((keyword, nodes[:-1], nodes[-1]))
+    return cells
+
+
+def read_subcircuits(paths):
+    return {name: [(instance, model) for instance, _, model in body]
+            for name, (_, body) in read_netlists(paths).items()}
 
 
 def transistors(subcircuits, top, prefix):

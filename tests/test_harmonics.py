@@ -27,16 +27,16 @@ def exact_thd_dbc(*hd_dbc):
     return 10.0 * math.log10(sum(10.0 ** (h / 10.0) for h in hd_dbc))
 
 
-def diff_signal(t, hd2_dbc, hd3_dbc, peak=1.0, dc=3e-3):
-    w = 2.0 * math.pi * F0
+def diff_signal(t, hd2_dbc, hd3_dbc, peak=1.0, dc=3e-3, f0=F0):
+    w = 2.0 * math.pi * f0
     a2 = peak * 10.0 ** (hd2_dbc / 20.0)
     a3 = peak * 10.0 ** (hd3_dbc / 20.0)
     return dc + peak * np.sin(w * t + 0.3) + a2 * np.sin(2 * w * t + 1.1) + a3 * np.sin(3 * w * t - 0.7)
 
 
-def outputs(t, x, vcm=1.5):
+def outputs(t, x, vcm=1.5, f0=F0):
     # Put a 10 mV common-mode second harmonic on both outputs; it cancels only in vp - vn.
-    cm = vcm + 10e-3 * np.sin(2 * 2.0 * math.pi * F0 * t + 0.4)
+    cm = vcm + 10e-3 * np.sin(2 * 2.0 * math.pi * f0 * t + 0.4)
     return cm + x / 2.0, cm - x / 2.0
 
 
@@ -108,26 +108,31 @@ def write_wrdata(path, names, columns):
     return path
 
 
-def wave_file(tmp_path, hd2=-80.0, hd3=-86.0, step=20e-9, t_end=5 * PERIOD, names=DECK_COLUMNS):
+def wave_file(tmp_path, hd2=-80.0, hd3=-86.0, step=20e-9, t_end=5 * PERIOD, names=DECK_COLUMNS,
+              f0=F0, name="thd_wave.txt"):
     t = uniform_grid(step, t_end)
-    vp, vn = outputs(t, diff_signal(t, hd2, hd3))
+    vp, vn = outputs(t, diff_signal(t, hd2, hd3, f0=f0), f0=f0)
     columns = {"time": t, "v(outp)": vp, "v(outn)": vn, "v(vocm)": np.full_like(t, 1.5)}
-    return write_wrdata(tmp_path / "thd_wave.txt", names, [columns[name] for name in names])
+    return write_wrdata(tmp_path / name, names, [columns[name] for name in names])
 
 
-def run_cli(*args, signoff_dir=None):
+def run_module(*args, signoff_dir=None):
     env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_DIR"}
     env["PYTHONPATH"] = str(REPO) + os.pathsep + env.get("PYTHONPATH", "")
     env.setdefault("OPENBLAS_NUM_THREADS", "1")
     if signoff_dir is not None:
         env["SIGNOFF_DIR"] = str(signoff_dir)
     return subprocess.run(
-        [sys.executable, "-m", "gopeli.harmonics", *map(str, args), "--f0", "20e3", "--periods", "4"],
+        [sys.executable, "-m", "gopeli.harmonics", *map(str, args)],
         cwd=REPO, env=env, capture_output=True, text=True, timeout=60,
     )
 
 
-def figures(proc):
+def run_cli(*args, signoff_dir=None):
+    return run_module(*args, "--f0", "20e3", "--periods", "4", signoff_dir=signoff_dir)
+
+
+def figures(proc, names=("thd_dbc", "hd2_dbc", "hd3_dbc", "fund_vppd")):
     assert proc.returncode == 0, proc.stderr
     assert proc.stderr == ""
     found = {}
@@ -135,15 +140,16 @@ def figures(proc):
         match = FIGURE.match(line)
         assert match, f"stdout line not 'name = number': {line!r}"
         found[match.group(1)] = float(match.group(2))
-    assert list(found) == ["thd_dbc", "hd2_dbc", "hd3_dbc", "fund_vppd"]
+    assert list(found) == list(names)
     return found
 
 
-def assert_figures(found, hd2, hd3):
-    assert found["hd2_dbc"] == pytest.approx(hd2, abs=0.5)
-    assert found["hd3_dbc"] == pytest.approx(hd3, abs=0.5)
-    assert found["thd_dbc"] == pytest.approx(exact_thd_dbc(hd2, hd3), abs=0.5)
-    assert found["fund_vppd"] == pytest.approx(2.0, rel=0.01)
+def assert_figures(found, hd2, hd3, tag=""):
+    suffix = f"_{tag}" if tag else ""
+    assert found[f"hd2{suffix}_dbc"] == pytest.approx(hd2, abs=0.5)
+    assert found[f"hd3{suffix}_dbc"] == pytest.approx(hd3, abs=0.5)
+    assert found[f"thd{suffix}_dbc"] == pytest.approx(exact_thd_dbc(hd2, hd3), abs=0.5)
+    assert found[f"fund{suffix}_vppd"] == pytest.approx(2.0, rel=0.01)
 
 
 @pytest.mark.parametrize(
@@ -234,3 +240,80 @@ def test_real_ngspice_wrdata(tmp_path):
     path = tmp_path / "thd_wave.txt"
     assert tuple(path.read_text().split("\n", 1)[0].split()) == DECK_COLUMNS
     assert_figures(figures(run_cli(path)), -86.0, -80.0)
+
+
+# tagged records, as the distortion bench runs them
+F1 = 1e6
+
+
+def record_files(tmp_path):
+    low = wave_file(tmp_path, hd2=-80.0, hd3=-86.0, name="dist_20k.txt")
+    high = wave_file(tmp_path, hd2=-92.0, hd3=-74.0, step=2e-9, t_end=5 / F1, f0=F1, name="dist_1m.txt")
+    return low, high
+
+
+def tagged(*tags):
+    return [f"{figure}_{tag}_{unit}" for tag in tags
+            for figure, unit in (("thd", "dbc"), ("hd2", "dbc"), ("hd3", "dbc"), ("fund", "vppd"))]
+
+
+def test_records_name_figures_by_tag(tmp_path):
+    low, high = record_files(tmp_path)
+    proc = run_module("--periods", "4", "--record", "20k", "20e3", low, "--record", "1m", "1e6", high)
+    found = figures(proc, tagged("20k", "1m"))
+    assert_figures(found, -80.0, -86.0, "20k")
+    assert_figures(found, -92.0, -74.0, "1m")
+
+
+def test_records_print_in_the_order_given(tmp_path):
+    low, high = record_files(tmp_path)
+    proc = run_module("--record", "1m", "1e6", high, "--record", "20k", "20e3", low)
+    found = figures(proc, tagged("1m", "20k"))
+    assert_figures(found, -92.0, -74.0, "1m")
+    assert_figures(found, -80.0, -86.0, "20k")
+
+
+def test_record_at_the_wrong_f0_fails(tmp_path):
+    low, high = record_files(tmp_path)
+    proc = run_module("--record", "20k", "1e6", low, "--record", "1m", "20e3", high)
+    assert proc.returncode != 0
+    assert proc.stdout == ""
+    assert "20k:" in proc.stderr and "1m:" in proc.stderr
+
+
+@pytest.mark.parametrize("broken", ["20k", "1m"])
+def test_one_missing_record_fails(tmp_path, broken):
+    low, high = record_files(tmp_path)
+    (low if broken == "20k" else high).unlink()
+    proc = run_module("--record", "20k", "20e3", low, "--record", "1m", "1e6", high)
+    assert proc.returncode != 0
+    assert proc.stdout == ""
+    assert re.search(rf"error: {broken}: .*dist_{broken}.txt: no such file", proc.stderr), proc.stderr
+
+
+def test_garbled_record_fails(tmp_path):
+    low, _ = record_files(tmp_path)
+    proc = run_module("--record", "20k", "20e3", low, "--record", "1m", "20e3", CASES / "garbled_wave.txt")
+    assert proc.returncode != 0
+    assert proc.stdout == ""
+    assert "1m: " in proc.stderr and "line 5: not a number" in proc.stderr
+
+
+@pytest.mark.parametrize(
+    "args,match",
+    [
+        (("--record", "20k", "20e3", "A", "--record", "20k", "1e6", "B"), "given twice"),
+        (("--record", "20_k", "20e3", "A"), "letters and digits only"),
+        (("--record", "20k", "fast", "A"), "must be a frequency"),
+        (("--record", "20k", "0", "A"), "positive frequency"),
+        (("--f0", "20e3", "--record", "20k", "20e3", "A"), "cannot be given with it"),
+        (("A", "--record", "20k", "20e3", "B"), "cannot be given with it"),
+        (("A",), "--f0 is required"),
+    ],
+    ids=["duplicate_tag", "bad_tag", "bad_f0", "zero_f0", "with_f0", "with_file", "no_f0"],
+)
+def test_bad_record_arguments_fail(args, match):
+    proc = run_module(*args)
+    assert proc.returncode != 0
+    assert proc.stdout == ""
+    assert match in proc.stderr, proc.stderr

@@ -1,0 +1,327 @@
+Gopeli ADC driver
+=================
+
+Gopeli is a fully differential driver for the 12-bit SAR converter of a general-purpose microcontroller,
+built on IHP SG13G2 with sg13_hv MOS only. It has a fixed gain of 2, delivers 2 Vppd into 5 pF and
+10 kOhm across its outputs, and keeps 88 dB of dynamic range from 1 kHz to 1 MHz. It runs from a single
+supply of 3.0 V to 3.6 V over -40 C to 105 C and draws 3.57 mA at tt (extracted, from the table of
+electrical characteristics below).
+
+A two-stage Miller OTA with a folded-cascode first stage and a PMOS input pair closes the gain through
+an rppd network of 1 kOhm input and 2 kOhm feedback resistors per side, with a MIM capacitor across each
+feedback resistor. Continuous-time common-mode feedback holds the output common mode at the VOCM pin. A
+wide-swing cascode bias generator, fed by a 10 uA reference, sets every current. The OTA and its
+common-mode feedback are drawn as one core of 54,901 um2, gopeli_core.
+
+Block diagram
+-------------
+
+::
+
+              +---------------+          +==========================+
+    INP ----->|  gopeli_gain  |-- VIP -->||       gopeli_ota       ||-- VOP --+------> OUTP
+              |  Rin 1k       |          ||  folded cascode, PMOS  ||         |
+    INN ----->|  Rf 2k, Cf    |-- VIN -->||  pair, Miller CS out   ||-- VON --|--+---> OUTN
+              |  per side     |<-- VOP --||                        ||         |  |
+              +---------------+<-- VON   ||          ^ VCMC        ||         |  |
+                                         ||  +-----------------+   ||<- VSP --+  |
+    VOCM ------------------------------->||  |   gopeli_cmfb   |   ||<- VSN -----+
+                                         ||  +-----------------+   ||
+                                         +==== gopeli_core, drawn ==+
+              +---------------+
+    IREF ---->|  gopeli_bias  |--- VBP VBPS VBPC VBN VBNC PDB ---> core
+    PD ------>|               |
+              +---------------+
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - INP, INN
+     - input
+     - signal inputs, each through its own 1 kOhm input resistor
+   * - OUTP, OUTN
+     - output
+     - differential output, OUTP - OUTN = 2 (INP - INN)
+   * - VOCM
+     - input
+     - output common-mode reference, 1.5 V nominal, a high-impedance gate
+   * - IREF
+     - input
+     - 10 uA reference current into the pin
+   * - PD
+     - input
+     - power-down, active high, AVDD CMOS levels
+   * - AVDD, AVSS
+     - supply
+     - 3.0 V to 3.6 V, one supply domain
+
+Absolute ratings
+----------------
+
+The sg13_hv devices are rated for 3.3 V between any two terminals, and the supply reaches 3.6 V. The
+ratings below keep every device within 3.3 V except the listed exceptions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Rating
+   * - AVDD to AVSS
+     - 3.6 V
+   * - INP, INN, VOCM, PD
+     - AVSS to AVDD
+   * - Differential input at 3.6 V
+     - at most twice full scale (1.05 V peak at INP - INN)
+   * - IREF
+     - 10 uA into the pin
+
+An input of three times full scale at 3.6 V clips the outputs and pulls the first-stage outputs to
+AVDD, which puts 3.6 V across the gate of M11/M12 and 3.42 V across M13/M14. The input limit above
+avoids that state.
+
+The stress listing (doc/stress.rst, ``make stress``) runs the whole driver at ff_cold, 3.6 V and -40 C,
+with PD toggled and twice full scale at the input, on the schematic netlists. These devices exceed
+3.3 V, each for the reason given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - State
+     - Largest voltage
+     - Reason
+   * - MI1, MI2 (PD inverter)
+     - every state
+     - 3.60 V VGS, VGD
+     - PD is a CMOS level on AVDD, so the inverter's gates swing across the whole supply
+   * - MK1 to MK5, MC1 to MC4, MEC (clamps)
+     - power-down
+     - 3.60 V VGS, VGD
+     - switched on by PD or PDB across the supply
+   * - M7, M8 (PMOS cascodes)
+     - power-down
+     - 3.60 V VDS, VGD
+     - between T1/T2 clamped to AVDD and X1/X2 clamped to AVSS
+   * - MB1, MB3, MB5, MB7 (bias mirrors)
+     - power-down
+     - 3.60 V VDS, VGD
+     - between a PMOS line clamped to AVDD and an NMOS line clamped to AVSS
+   * - MB7, MB5, M7, M8
+     - PD transition
+     - 3.85 V VDS
+     - VBNC undershoots to -0.25 V for about 0.5 us after PD is released
+   * - M3A, M3B, M4A, M4B (folding sinks)
+     - PD transition
+     - 3.56 V VDS
+     - F1/F2 rise near AVDD for under 0.5 us after release, until VCMC recovers
+   * - MC3, MC4 (clamps on T1/T2)
+     - PD transition
+     - 3.71 V VGD
+     - T1/T2 overshoot AVDD by about 0.1 V as PD is asserted
+   * - MK1 to MK5, MC1, MC2, MEC, MB1, MB3
+     - PD transition
+     - 3.60 V
+     - as in power-down, while the clamps switch
+
+PD transition is the 5 us after each PD edge. Every stress above the supply lasts under 1 us per edge.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply AVDD
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 105
+     - C
+   * - Source common mode Vicm
+     - 1.0
+     - 1.5
+     - 1.8
+     - V
+   * - VOCM
+     -
+     - 1.5
+     -
+     - V
+   * - IREF
+     -
+     - 10
+     -
+     - uA
+   * - Source impedance, each input
+     -
+     - 50
+     -
+     - Ohm
+   * - Resistance across the outputs
+     -
+     - 10
+     -
+     - kOhm
+   * - Capacitance from each output to AVSS
+     -
+     - 10
+     -
+     - pF
+   * - Output swing, differential
+     -
+     -
+     - 2
+     - Vppd
+   * - Output swing, each output
+     - 1.0
+     -
+     - 2.0
+     - V
+
+Electrical characteristics
+--------------------------
+
+The table gives each figure at the four corners of the specification, with the least and greatest over
+them as minimum and maximum and the tt figure as typical. The saturation margin also counts the three
+crossings of the ranges (ff at 3.0 V and 105 C, ss with fast passives, ff with slow passives). A sampled
+row gives its worst sample at tt and the median as typical. The corners are tt (3.3 V, 27 C), ss_cold
+(3.0 V, -40 C, slow resistors and capacitors), ss_hot (3.0 V, 105 C, slow passives) and ff_cold (3.6 V,
+-40 C, fast passives). Offset and the sampled THD rows are taken at tt from fixed-seed mismatch runs.
+
+The source column gives where each figure comes from. Extracted means the whole driver in ngspice with
+gopeli_core as its layout extraction and the bias and gain cells as schematics with estimated wire
+loads. Schematic means all four cells as schematics with estimated wire loads, used where a bench
+probes devices by name. Model means the error and noise model (gopeli/model.py), which fits its own
+``.noise`` run of the same netlists.
+
+The table is typed out by ``make characteristics`` from the values of ``signoff run`` on
+signoff/gopeli.toml, signoff/gopeli_schematic.toml and signoff/gopeli_core.toml for this release
+(build/signoff/NAME/spec/values.csv).
+
+.. include:: characteristics.rst
+
+signoff labels the rows of signoff/gopeli.toml as met on the schematic, because the bias and gain cells
+are schematics, while each run's netlist holds gopeli_core as extracted by Magic.
+
+Distortion against frequency
+----------------------------
+
+THD rises with frequency because the loop gain falls. The figures below are at 2 Vppd. The transistor
+figures come from ``make model-compare`` (doc/model_compare.rst) on the extracted core, and the model
+figures from the same runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency
+     - tt, transistors
+     - ss_hot, transistors
+     - tt, model
+     - ss_hot, model
+   * - 20 kHz
+     - -103.9 dBc
+     - -95.8 dBc
+     - -104.0 dBc
+     - -95.8 dBc
+   * - 200 kHz
+     - -84.0 dBc
+     - -75.9 dBc
+     - -84.0 dBc
+     - -75.8 dBc
+   * - 1 MHz
+     - -72.6 dBc
+     - -64.6 dBc
+     - -69.4 dBc
+     - -61.5 dBc
+
+HD3 sets THD at every frequency. With mismatch (ten fixed seeds at tt, the distortion bench) HD2 stays
+below -134 dBc at 20 kHz and below -105 dBc at 1 MHz. The model is pessimistic by about 3 dB at 1 MHz,
+as doc/design_notes.rst explains.
+
+.. image:: images/thd.png
+
+Noise and dynamic range
+-----------------------
+
+The input-referred noise is flat above a flicker corner of about 3.3 kHz. The dynamic range is the
+full-scale output of 0.7071 Vrms over the output noise integrated from 1 kHz to 1 MHz, taken by the
+model as the worst of the source common modes 1.0 V, 1.5 V and 1.8 V. The white floor sets it, so it
+is lowest at ss_hot (91.6 dB, model). The curves below are the model bench's ``.noise`` runs at
+Vicm = 1.5 V from ``make plots``, with the model's fit over 1 kHz to 1 MHz.
+
+.. image:: images/noise_density.png
+
+Frequency response and stability
+--------------------------------
+
+The closed-loop response and the loop gains come from the ac and stb benches at the four corners
+(``make plots``, extracted). The common-mode margin is least at ff_cold (55.0 degrees) and the
+differential margin at ss_cold (66.6 degrees).
+
+.. image:: images/closed_loop.png
+
+.. image:: images/loop_gain.png
+
+Step response
+-------------
+
+A full-scale step slews at 9.2 V/us to 11.7 V/us in both directions, since each direction moves one
+output up and the other down. While it slews, the first stage sources 100 uA but sinks about 255 uA, so
+the output common mode moves by up to 244 mV (ff_cold) and returns within the settling time (rows
+slew_rise, slew_fall, cm_kick and settling, extracted). The curves come from ``make plots``, which runs
+the step bench at the four corners.
+
+.. image:: images/step_response.png
+
+Power-down
+----------
+
+PD high clamps every bias line to its rail and stops the OTA and the common-mode feedback. The outputs
+then float on the feedback network, and the supply current is the 10 uA of IREF, which the VBN clamp
+takes to AVSS, so IREF rests at 17 mV to 27 mV (rows ipd and iref_pd, extracted). After PD is released,
+both outputs are within 1 mV of their final values in at most 2.35 us (ss_hot, row startup, extracted),
+which also covers a supply ramp and outputs preset to either rail.
+
+Layout
+------
+
+gopeli_core, the OTA with its common-mode feedback, is 54,901 um2 (``gopeli_core.area_um2`` of
+``signoff run signoff/gopeli_core.toml``), with zero DRC errors and an LVS match. The input pair is a
+common centroid in two rows with dummies and its own well ring. The Miller capacitors sit over the NMOS
+rows. The bias generator and the gain network are not drawn yet.
+
+.. image:: images/gopeli_core_layout.png
+
+Application notes
+-----------------
+
+Drive the converter's sampling capacitor through a small series resistor per side and a differential
+capacitor across the converter's inputs, so that the kickback charge of each sample is taken from that
+capacitor rather than from the driver. The driver is stable with 10 pF from each output to AVSS and
+10 kOhm across the outputs, and the filter's capacitance counts toward that load. Set VOCM to the
+converter's input common mode, 1.5 V for a 3.0 V reference.
+
+A 12-bit conversion needs the output within 0.5 LSB (0.24 mV for 2 Vppd) at the end of acquisition.
+The driver settles a full-scale step to that band in at most 350 ns. The external filter adds its own
+settling of ln(8192), about 9 time constants, which the acquisition time must also hold. Its
+dynamic range of at least 88 dB keeps its noise 14 dB under the converter's quantization noise of
+74 dB.
+
+Keep the source common mode between 1.0 V and 1.8 V. Outside that range the output stage runs out of
+sourcing current or the input pair out of headroom. Release PD at least 2.35 us before the first
+conversion.

@@ -42,65 +42,86 @@ schematics with estimated wire loads.
 
 ## Results
 
-The figures below come from the three `signoff run` calls of the last `bash .ci/run` on a clean clone of
-this tree: signoff/gopeli.toml for the specification's rows, with the extracted core and the bias and
-gain cells as schematics (SIGNOFF OPEN, only the model's rows open), signoff/gopeli_schematic.toml for
-the headroom listing on the schematic netlists (SIGNOFF PASS), and signoff/gopeli_core.toml for the drawn
-core alone (SIGNOFF PASS). Rows marked pending stand in signoff/pending.
+The datasheet, doc/datasheet.rst, gives every figure at each corner with its minimum, typical and
+maximum, marks each as coming from the model, the schematic or the extracted core, and holds the
+absolute ratings with the stress exceptions, the power-down behaviour and the application notes. The
+worst figures below come from the three `signoff run` calls of `make test` on this tree:
+signoff/gopeli.toml for the specification's rows, with the extracted core and the bias and gain cells as
+schematics, signoff/gopeli_schematic.toml for the rows that probe devices by name on the schematic
+netlists, and signoff/gopeli_core.toml for the drawn core alone. All three end in SIGNOFF PASS, and
+signoff/pending holds no row.
 
-| Row | Limit | Worst | Corner | Source | Status |
-|---|---|---|---|---|---|
-| function_tt, gain at tt | 1.99 to 2.01 | 1.9998 | tt | extracted core | met |
-| function, gain | 1.99 to 2.01 | 1.9997 | ss_hot | extracted core | met |
-| vocm, output common-mode error | at most 10 mV | 6.39 mV | ff_cold | extracted core | met |
-| thd, 2 Vppd at 20 kHz | at most -80 dBc | -95.8 dBc | ss_hot | extracted core | met |
-| thd_stretch | at most -88 dBc | -95.8 dBc | ss_hot | extracted core | met (stretch) |
-| noise at 10 kHz | at most 12 nV/rtHz | 10.91 nV/rtHz | ss_hot | extracted core | met |
-| bandwidth, closed loop | at least 8 MHz | 15.9 MHz | ss_hot | extracted core | met |
-| pm_dm, differential loop | at least 60 deg | 66.6 deg | ss_cold | extracted core | met |
-| pm_cm, common-mode loop | at least 50 deg | 55.0 deg | ff_cold | extracted core | met |
-| startup | at most 10 us | 2.35 us | ss_hot | extracted core | met |
-| offset, sigma of 30 seeds | at most 2 mV | 0.20 mV | tt | extracted core | met |
-| iq, supply current | at most 3.8 mA | 3.57 mA | tt | extracted core | met |
-| dr, dynamic range from the model | at least 88 dB | not measured | | | pending, model not built |
-| dr_stretch | at least 91 dB | not measured | | | pending, model not built |
-| model_noise, model against .noise | at most 10 % | not measured | | | pending, model not built |
-| loop_gain_1m (project row) | at least 24 dB | 24.48 dB | ss_hot | extracted core | met |
-| gbw (project row) | at least 30 MHz | 48.6 MHz | ss_hot | extracted core | met |
-| iref_pd (project row) | 0 V to 3.0 V | 0.017 V | ff_cold | extracted core | met |
-| headroom (project row) | at least 50 mV | 59.2 mV | ff_cold_wcs | schematic | met |
-| dc_gain of the core (own row) | at least 80 dB | 95.8 dB | ss_hot | extracted core | met |
-| core DRC, LVS, area | zero errors, match | 54,901 um2 | | drawn core | met |
+| Row | Limit | Worst | Corner | Source |
+|---|---|---|---|---|
+| function, gain (function_tt at tt alone) | 1.99 to 2.01 | 1.9997 | ss_hot | extracted core |
+| vocm, output common-mode error | at most 10 mV | 6.39 mV | ff_cold | extracted core |
+| thd, 2 Vppd at 20 kHz (thd_stretch at -88 dBc) | at most -80 dBc | -95.8 dBc | ss_hot | extracted core |
+| noise at 10 kHz | at most 12 nV/rtHz | 10.91 nV/rtHz | ss_hot | extracted core |
+| bandwidth, closed loop | at least 8 MHz | 15.9 MHz | ss_hot | extracted core |
+| pm_dm, differential loop | at least 60 deg | 66.6 deg | ss_cold | extracted core |
+| pm_cm, common-mode loop | at least 50 deg | 55.0 deg | ff_cold | extracted core |
+| startup | at most 10 us | 2.35 us | ss_hot | extracted core |
+| offset, sigma of 30 seeds | at most 2 mV | 0.20 mV | tt | extracted core |
+| iq, supply current | at most 3.8 mA | 3.57 mA | tt | extracted core |
+| dr, dynamic range over 1 kHz to 1 MHz (dr_stretch at 91 dB) | at least 88 dB | 91.6 dB | ss_hot | model |
+| model_noise, model against .noise over 1 kHz to 1 MHz | at most 10 % | 0.77 % | tt | model |
+| thd_mismatch, 20 kHz, every one of 10 seeds (project row) | at most -80 dBc | -103.8 dBc | tt | extracted core |
+| thd_model_mismatch, model at 20 kHz, 10 seeds (project row) | at most -80 dBc | -103.8 dBc | tt | model |
+| loop_gain_1m, gbw (project rows) | at least 24 dB, 30 MHz | 24.5 dB, 48.6 MHz | ss_hot | extracted core |
+| settling of a 2 V step to 0.24 mV (project row) | at most 350 ns | 291 ns | ss_hot | extracted core |
+| slew_rise, slew_fall, overshoot, cm_kick (project rows) | 8 V/us, 15 %, 300 mV | 9.17 V/us, 11.4 %, 244 mV | ss_hot, ff_cold | extracted core |
+| iref_pd, ipd in power-down (project rows) | 0 V to 3.0 V, at most 11 uA | 0.017 V, 10.0 uA | | extracted core |
+| headroom over 2 Vppd (project row) | at least 50 mV | 59.2 mV | ff_cold_wcs | schematic |
+| stress, device states above 3.3 V not listed (project row) | 0 | 0 | ff_cold | schematic |
+| dc_gain of the core (own row) | at least 80 dB | 95.8 dB | ss_hot | extracted core |
+| core DRC, LVS, area | zero errors, match | 54,901 um2 | | drawn core |
+
+signoff labels the rows of signoff/gopeli.toml as met on the schematic, because the bias and gain cells
+are schematics, while the netlist that each run simulates holds gopeli_core as extracted by Magic.
+
+The model (gopeli/model.py) runs its own `.noise` sweeps at Vicm = 1.0 V, 1.5 V and 1.8 V, the
+differential loop gain and a 100 kHz transient at every corner, fits the noise to k^2/f + Vw^2 over
+1 kHz to 1 MHz and predicts the dynamic range and THD against amplitude and frequency. `make
+model-compare` holds its THD against transistor transients at 200 kHz and 1 MHz at tt and ss_hot
+(doc/model_compare.rst). It is within 0.1 dB at 20 kHz and 200 kHz and 3.2 dB pessimistic at 1 MHz, for
+the reason given in doc/design_notes.rst. The planted circuit fault tests/faults/gain_rppd_narrow.patch
+draws the gain network's rppd units 1 um wide, and the dr row catches it.
 
 The headroom row takes the least drain-source voltage above saturation of every conducting device over
 2 Vppd transients at 20 kHz and 1 MHz, at Vicm = 1.0 V, 1.5 V and 1.8 V, at the four corners and at the
-three crossings that the specification's ranges allow (fast and hot at 3.0 V, slow transistors with fast
-passives and the reverse). It runs on the schematic netlists because it probes devices by instance name,
-which extraction renumbers, and extraction adds capacitance alone. The offset of the extracted core is a
-quarter of the schematic's 0.77 mV, for the reason given in the design notes.
+three crossings that the specification's ranges allow. It runs on the schematic netlists because it
+probes devices by instance name, which extraction renumbers, and extraction adds capacitance alone. The
+stress row does the same for the listing of the largest |VGS|, |VGD| and |VDS| of every device at
+ff_cold, in normal operation, in power-down and across the PD edges, written out by `make stress` to
+doc/stress.rst.
 
 `make crossings` runs thd, noise and stb at Vicm = 1.0 V and 1.8 V at every corner, and function, stb and
 noise at the three crossings, on the extracted core, outside CI. Its last results are in
 doc/crossings.rst, where every case met its rows. Noise at 10 kHz is at most 11.07 nV/rtHz there (ss_hot,
-Vicm = 1.0 V), inside the plan's revised budget of 11.4 nV/rtHz. The common-mode margin there is 52.8 degrees at ff with
-3.0 V and 105 C, and 54.4 degrees at ff_cold with Vicm = 1.0 V, under the plan's budget of 55 degrees and
-above the 50 degree row.
+Vicm = 1.0 V). The common-mode margin there is 52.8 degrees at ff with 3.0 V and 105 C, and 54.4 degrees
+at ff_cold with Vicm = 1.0 V, under the plan's budget of 55 degrees and above the 50 degree row.
 
 This IP has no logic. The PD pin drives an analog inverter, so no logic bench, reset test or OpenROAD flow
 applies.
 
 ## Use
 
-    make sim        # the whole driver at tt (CORNER=ss_hot for another corner), every bench's figures
-    make test       # what CI runs: pytest, the layout rule script, then signoff run on each configuration
-    make crossings  # the crossings outside CI, written to doc/crossings.rst
+    make sim              # the whole driver at tt (CORNER=ss_hot for another corner), every bench's figures
+    make test             # what CI runs: pytest, the layout rule script, then signoff run on each configuration
+    make crossings        # the crossings outside CI, written to doc/crossings.rst
+    make model-compare    # the model against transistor THD, written to doc/model_compare.rst
+    make stress           # the device stress listing at ff_cold, written to doc/stress.rst
+    make plots            # the datasheet's curves in doc/images, after make model-compare
+    make characteristics  # the datasheet's table, from the values of the last signoff runs
 
 `make netlists` builds the leaf netlists from the schematics in xschem/ into build/netlists, and the core's
 netlist for LVS without the estimated wire loads. `make layout` writes build/gds/gopeli_core.gds from
 layout/gopeli_core.py, `make rules` measures LU.b and the wide-metal spacing rules on it with
 layout/rules.py, and `make picture` redraws doc/images/gopeli_core_layout.png from it.
-benches/headroom.sp is typed out from the netlists by `python3 -m gopeli.headroom deck`, and sign-off
-compares the committed deck with a freshly built one. `signoff extract signoff/gopeli_core.toml
+benches/headroom.sp and benches/stress.sp are typed out from the netlists by `python3 -m gopeli.headroom
+deck` and `python3 -m gopeli.stress deck`, and sign-off compares the committed decks with freshly built
+ones. doc/characteristics.rst is typed out by `python3 -m gopeli.datasheet`, doc/model_compare.rst by
+`python3 -m gopeli.model record` and doc/stress.rst by `python3 -m gopeli.stress table`. `signoff extract signoff/gopeli_core.toml
 gopeli_core` runs LVS on the core in seconds while drawing.
 
 ## Tools
@@ -116,7 +137,8 @@ The project needs these on the machine:
 | Magic and netgen, used by signoff | 8.3.629, 1.5.321 |
 | IHP SG13G2 process kit under PDK_ROOT | as installed with this machine |
 | Python | 3.11 |
-| numpy, scipy, pytest | 2.4.6, 1.17.1, 9.2.0 (requirements.txt) |
+| numpy, scipy, pytest, matplotlib | 2.4.6, 1.17.1, 9.2.0, 3.11.2 (requirements.txt) |
 
 signoff prints its verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item stands on the pending list, which CI accepts while the design is unfinished.
+`signoff run --release` adds the release bars, under which nothing may be open.
