@@ -3,9 +3,9 @@ Gopeli ADC driver
 
 Gopeli is a fully differential driver for the 12-bit SAR converter of a general-purpose microcontroller,
 built on IHP SG13G2 with sg13_hv MOS only. It has a fixed gain of 2, delivers 2 Vppd into 5 pF and
-10 kOhm across its outputs, and keeps 88 dB of dynamic range from 1 kHz to 1 MHz. It runs from a single
-supply of 3.0 V to 3.6 V over -40 C to 105 C and draws 3.57 mA at tt (extracted, from the table of
-electrical characteristics below).
+10 kOhm across its outputs, and keeps at least 91.6 dB of dynamic range from 1 kHz to 1 MHz (model).
+It runs from a single supply of 3.0 V to 3.6 V over -40 C to 105 C and draws 3.57 mA at tt (extracted).
+Both figures come from the table of electrical characteristics below.
 
 A two-stage Miller OTA with a folded-cascode first stage and a PMOS input pair closes the gain through
 an rppd network of 1 kOhm input and 2 kOhm feedback resistors per side, with a MIM capacitor across each
@@ -209,9 +209,10 @@ loads. Schematic means all four cells as schematics with estimated wire loads, u
 probes devices by name. Model means the error and noise model (gopeli/model.py), which fits its own
 ``.noise`` run of the same netlists.
 
-The table is typed out by ``make characteristics`` from the values of ``signoff run`` on
-signoff/gopeli.toml, signoff/gopeli_schematic.toml and signoff/gopeli_core.toml for this release
-(build/signoff/NAME/spec/values.csv).
+The table is typed out by ``make characteristics`` from the values that ``make release``, which runs
+``signoff run --release`` on signoff/gopeli.toml, signoff/gopeli_schematic.toml and
+signoff/gopeli_core.toml, left in build/signoff/NAME/spec/values.csv for the sources of this release.
+All three runs ended in SIGNOFF PASS.
 
 .. include:: characteristics.rst
 

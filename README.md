@@ -45,7 +45,8 @@ schematics with estimated wire loads.
 The datasheet, doc/datasheet.rst, gives every figure at each corner with its minimum, typical and
 maximum, marks each as coming from the model, the schematic or the extracted core, and holds the
 absolute ratings with the stress exceptions, the power-down behaviour and the application notes. The
-worst figures below come from the three `signoff run` calls of `make test` on this tree:
+worst figures below come from `make release` on this tree, the same three `signoff run` calls that
+`make test` makes, with the release bars:
 signoff/gopeli.toml for the specification's rows, with the extracted core and the bias and gain cells as
 schematics, signoff/gopeli_schematic.toml for the rows that probe devices by name on the schematic
 netlists, and signoff/gopeli_core.toml for the drawn core alone. All three end in SIGNOFF PASS, and
@@ -108,6 +109,7 @@ applies.
 
     make sim              # the whole driver at tt (CORNER=ss_hot for another corner), every bench's figures
     make test             # what CI runs: pytest, the layout rule script, then signoff run on each configuration
+    make release          # signoff run --release on each configuration
     make crossings        # the crossings outside CI, written to doc/crossings.rst
     make model-compare    # the model against transistor THD, written to doc/model_compare.rst
     make stress           # the device stress listing at ff_cold, written to doc/stress.rst
