@@ -49,6 +49,34 @@ def read_subcircuits(paths):
             for name, (_, body) in read_netlists(paths).items()}
 
 
+def mos_devices(cells, top, prefix, nets):
+    """every MOS device under top as (path, drain, gate, source, model), nets named from the top's ports"""
+    if top not in cells:
+        raise HeadroomError(f"no subcircuit {top} in the netlists")
+    ports, body = cells[top]
+    if len(ports) != len(nets):
+        raise HeadroomError(f"{prefix}: {len(nets)} nets on the {len(ports)} ports of {top}")
+    outer = dict(zip(ports, nets))
+
+    def net(local):
+        return outer.get(local, f"{prefix}.{local}")
+
+    found = []
+    for instance, nodes, model in body:
+        if model in MOS_MODELS:
+            if len(nodes) != 4:
+                raise HeadroomError(f"{prefix}.{instance}: expected 4 terminals")
+            drain, gate, source = (net(node) for node in nodes[:3])
+            found.append((f"{prefix}.{instance}", drain, gate, source, model))
+        elif model in KIT_PASSIVES:
+            continue
+        elif model in cells:
+            found.extend(mos_devices(cells, model, f"{prefix}.{instance}", [net(node) for node in nodes]))
+        else:
+            raise HeadroomError(f"{prefix}.{instance}: unknown cell {model}")
+    return found
+
+
 def transistors(subcircuits, top, prefix):
     if top not in subcircuits:
         raise HeadroomError(f"no subcircuit {top} in the netlists")

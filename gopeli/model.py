@@ -228,7 +228,6 @@ def read_loop(path):
 # simulation through the sign-off header and netlist
 
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
-MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
 
 TOP = """.include {netlist}
 .include {root}/spice/gopeli.spice
@@ -396,27 +395,17 @@ def read_netlist(path):
 
 def pair_devices(subcircuits, cell="gopeli_core", gate="vip"):
     """osdi paths of the MOS devices whose gate is the core's input, through the hierarchy"""
-    found = []
-
-    def walk(name, nets, prefix):
-        if name not in subcircuits:
-            raise ModelError(f"no subcircuit {name} in the netlist")
-        for instance, nodes, model in subcircuits[name][1]:
-            mapped = [nets.get(node, f"{prefix}.{node}") for node in nodes]
-            if model in MOS_MODELS:
-                if mapped[1] == gate:
-                    found.append(f"n.xdut.xcore.{prefix}{instance}.n{model}".replace("..", "."))
-            elif model in subcircuits:
-                ports = subcircuits[model][0]
-                walk(model, dict(zip(ports, mapped)), f"{prefix}{instance}.")
-
     ports = subcircuits.get(cell, ((), ()))[0]
     if not ports:
         raise ModelError(f"no subcircuit {cell} in the netlist")
-    walk(cell, {port: port for port in ports}, "")
-    if not found:
+    try:
+        found = headroom.mos_devices(subcircuits, cell, "xdut.xcore", ports)
+    except headroom.HeadroomError as error:
+        raise ModelError(str(error)) from None
+    paths = [f"n.{path}.n{model}" for path, _, device_gate, _, model in found if device_gate == gate]
+    if not paths:
         raise ModelError(f"no MOS device of {cell} has its gate on {gate}")
-    return found
+    return paths
 
 
 def pair_probe(devices):
@@ -433,6 +422,7 @@ class CornerResult:
     dr_db: dict
     noise_error_pct: dict
     fits: dict
+    model_noise: dict
     spice_noise: dict
     gain: float
     distortion: Distortion
@@ -454,7 +444,7 @@ def simulate_corner(folder, netlist, header, root, vocm, band=BAND):
     check = OPERATING_CHECK
 
     # noise at each source common mode
-    fits, dr, error, spice_noise = {}, {}, {}, {}
+    fits, dr, error, model_noise, spice_noise = {}, {}, {}, {}, {}
     gain = None
     for vicm in SOURCE_COMMON_MODES:
         tag = f"{vicm:.1f}".replace(".", "v")
@@ -469,13 +459,14 @@ def simulate_corner(folder, netlist, header, root, vocm, band=BAND):
         if vicm == vocm or gain is None:
             gain = corner_gain
         fits[vicm] = fit
+        model_noise[vicm] = model_rms
         spice_noise[vicm] = spice_rms
         dr[vicm] = dynamic_range_db(model_rms, corner_gain)
         error[vicm] = abs(model_rms - spice_rms) / spice_rms * 100.0
 
     fit_lines = ["vicm_v,flicker_v,white_v,model_uv,spice_uv,dr_db"]
     for vicm, fit in fits.items():
-        fit_lines.append(f"{vicm:.2f},{fit.flicker:.6e},{fit.white:.6e},{integrate_fit(fit, band) * 1e6:.5f},"
+        fit_lines.append(f"{vicm:.2f},{fit.flicker:.6e},{fit.white:.6e},{model_noise[vicm] * 1e6:.5f},"
                          f"{spice_noise[vicm] * 1e6:.5f},{dr[vicm]:.3f}")
     (folder / "fit.csv").write_text("\n".join(fit_lines) + "\n")
 
@@ -500,7 +491,7 @@ def simulate_corner(folder, netlist, header, root, vocm, band=BAND):
         hd2_reference=10 ** (measured.hd2_dbc / 20.0),
         hd3_reference=10 ** (measured.hd3_dbc / 20.0),
     )
-    return CornerResult(dr, error, fits, spice_noise, gain, distortion, offset_mv)
+    return CornerResult(dr, error, fits, model_noise, spice_noise, gain, distortion, offset_mv)
 
 
 def transient(folder, name, header, top, frequency, probes="", settle_periods=2,
@@ -524,7 +515,7 @@ def report(result, band=BAND):
         tag = f"{vicm:.1f}".replace(".", "v")
         lines.append(f"fit at vicm {vicm:.1f} V: k = {fit.flicker:.4g} V, Vw = {fit.white * 1e9:.4g} nV/rtHz, "
                      f"corner {fit.corner_hz():.4g} Hz, ngspice {result.spice_noise[vicm] * 1e6:.5g} uV, "
-                     f"model {integrate_fit(fit) * 1e6:.5g} uV")
+                     f"model {result.model_noise[vicm] * 1e6:.5g} uV")
         lines.append(f"dr_{tag}_db = {result.dr_db[vicm]:.3f}")
     distortion = result.distortion
     lines += [
@@ -547,12 +538,19 @@ def label(f):
     return f"{f / 1e6:g}m" if f >= 1e6 else f"{f / 1e3:g}k"
 
 
+def simulate_signoff_corner():
+    folder = Path(environment("SIGNOFF_DIR"))
+    netlist = environment("SIGNOFF_NETLIST")
+    header = environment("SIGNOFF_HEADER")
+    vocm = float(environment("SIGNOFF_VOCM"))
+    root = Path.cwd().resolve()
+    return folder, netlist, header, root, vocm, simulate_corner(folder, netlist, header, root, vocm)
+
+
 def bench(argv):
     parser = argparse.ArgumentParser(prog="python3 -m gopeli.model bench")
     parser.parse_args(argv)
-    folder = Path(environment("SIGNOFF_DIR"))
-    result = simulate_corner(folder, environment("SIGNOFF_NETLIST"), environment("SIGNOFF_HEADER"),
-                             Path.cwd().resolve(), float(environment("SIGNOFF_VOCM")))
+    result = simulate_signoff_corner()[-1]
     print(report(result))
     return 0
 
@@ -582,13 +580,8 @@ COMPARE_FIELDS = ("corner", "frequency_hz", "amplitude_v", "tran_thd_dbc", "tran
 def compare(argv):
     parser = argparse.ArgumentParser(prog="python3 -m gopeli.model compare")
     parser.parse_args(argv)
-    folder = Path(environment("SIGNOFF_DIR"))
     corner = environment("SIGNOFF_CORNER")
-    root = Path.cwd().resolve()
-    netlist = environment("SIGNOFF_NETLIST")
-    header = environment("SIGNOFF_HEADER")
-    vocm = float(environment("SIGNOFF_VOCM"))
-    result = simulate_corner(folder, netlist, header, root, vocm)
+    folder, netlist, header, root, vocm, result = simulate_signoff_corner()
     print(report(result))
 
     rows = []

@@ -5,7 +5,7 @@ import sys
 import textwrap
 from pathlib import Path
 
-from gopeli.headroom import KIT_PASSIVES, MOS_MODELS, read_netlists
+from gopeli.headroom import HeadroomError, mos_devices, read_netlists
 
 RATING = 3.3
 
@@ -90,30 +90,11 @@ class StressError(ValueError):
 
 
 def devices(cells, top, prefix, nets):
-    if top not in cells:
-        raise StressError(f"no subcircuit {top} in the netlists")
-    ports, body = cells[top]
-    if len(ports) != len(nets):
-        raise StressError(f"{prefix}: {len(nets)} nets on the {len(ports)} ports of {top}")
-    outer = dict(zip(ports, nets))
-
-    def net(local):
-        return outer.get(local, f"{prefix}.{local}")
-
-    found = []
-    for instance, nodes, model in body:
-        if model in MOS_MODELS:
-            if len(nodes) != 4:
-                raise StressError(f"{prefix}.{instance}: expected 4 terminals")
-            drain, gate, source = (net(node) for node in nodes[:3])
-            found.append((f"{prefix}.{instance}", drain, gate, source))
-        elif model in KIT_PASSIVES:
-            continue
-        elif model in cells:
-            found.extend(devices(cells, model, f"{prefix}.{instance}", [net(node) for node in nodes]))
-        else:
-            raise StressError(f"{prefix}.{instance}: unknown cell {model}")
-    return found
+    try:
+        found = mos_devices(cells, top, prefix, nets)
+    except HeadroomError as error:
+        raise StressError(str(error)) from None
+    return [(path, drain, gate, source) for path, drain, gate, source, _ in found]
 
 
 def probe(node):
