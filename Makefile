@@ -5,9 +5,18 @@ NETLISTS := $(LEAVES) build/netlists/gopeli_core.spice
 LEVELS := spice/gopeli_core.spice spice/gopeli.spice
 BENCHES := function thd noise ac stb offset iq startup step distortion model
 PLOT_CORNERS := tt ss_cold ss_hot ff_cold
+OPPOINT_CORNERS := tt ss_hot ff_cold
 CORNER ?= tt
 
-.PHONY: netlists views layout rules picture plots characteristics sim test release crossings stress model-compare clean
+.PHONY: requirements netlists views layout rules picture plots characteristics sim test release crossings stress oppoints model-compare clean
+
+requirements: build/requirements.txt
+
+# the python packages, installed again whenever requirements.txt changes
+build/requirements.txt: requirements.txt
+	@mkdir -p $(@D)
+	python3 -m pip install --quiet --disable-pip-version-check -r $<
+	cp $< $@
 
 netlists: $(NETLISTS)
 
@@ -55,11 +64,11 @@ build/views/benches/stress.sp: $(LEAVES) $(LEVELS) gopeli/stress.py gopeli/headr
 benches/stress.sp: build/views/benches/stress.sp
 	cp $< $@
 
-sim: netlists
+sim: requirements netlists layout
 	@for bench in $(BENCHES); do signoff sim signoff/gopeli.toml $$bench --corner $(CORNER) || exit 1; done
 	signoff sim signoff/gopeli_schematic.toml headroom --corner $(CORNER)
 
-test: netlists views layout
+test: requirements netlists views layout
 	python3 -m pytest -q tests
 	@echo "pending:" && cat signoff/pending
 	$(MAKE) rules
@@ -94,10 +103,21 @@ characteristics:
 	cp build/characteristics.rst doc/characteristics.rst
 
 # records outside ci, written to doc/
-stress: netlists
-	signoff sim signoff/gopeli_schematic.toml stress --corner ff_cold --out build/stress
-	python3 -m gopeli.stress table build/stress/spec/stress/ff_cold/stress.txt --corner ff_cold > build/stress/stress.rst
+stress: netlists benches/stress.sp
+	signoff sim signoff/gopeli_schematic.toml stress --corner ff_cold --at temp=-40 --out build/stress/cold
+	signoff sim signoff/gopeli_schematic.toml stress --corner ff_cold --at temp=105 --out build/stress/hot
+	python3 -m gopeli.stress table --corner ff_cold \
+		--run -40 build/stress/cold/spec/stress/ff_cold_temp_-40.0/stress.txt \
+		--run 105 build/stress/hot/spec/stress/ff_cold_temp_105.0/stress.txt > build/stress/stress.rst
 	cp build/stress/stress.rst doc/stress.rst
+
+oppoints: netlists
+	@for corner in $(OPPOINT_CORNERS); do \
+		signoff sim signoff/gopeli_schematic.toml oppoint --corner $$corner --out build/oppoint/$$corner || exit 1; \
+	done
+	python3 -m gopeli.oppoint table $(foreach corner,$(OPPOINT_CORNERS),--run $(corner) build/oppoint/$(corner)/spec/oppoint/$(corner)) \
+		> build/oppoint/operating_points.rst
+	cp build/oppoint/operating_points.rst doc/operating_points.rst
 
 model-compare: netlists layout
 	signoff sim compare/gopeli_compare.toml compare --corner tt --out build/compare/tt

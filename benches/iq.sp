@@ -26,7 +26,9 @@ xdut inp inn outp outn vocm iref pd avdd 0 gopeli
 .control
 set num_threads=1
 save i(vdd) v(iref) v(outp) v(outn) v(vocm)
-tran 10n 40u 0 50n
+* from the converged power-down state a 50 ns step limit ended the run in "timestep too small" after pd
+* release at ff_cold
+tran 10n 40u 0 10n
 
 * idle, powered up
 let vcm = (v(outp) + v(outn))/2

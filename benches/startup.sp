@@ -31,10 +31,6 @@ xramp_1p8 avddr 0 outp_ramp_1p8 outn_ramp_1p8 harness vicm=1.8 ramp=1
 xhigh_1p8 avdd 0 outp_high_1p8 outn_high_1p8 harness vicm=1.8
 xlow_1p8 avdd 0 outp_low_1p8 outn_low_1p8 harness vicm=1.8
 
-* 1 Tohm shunts let the powered-down operating point converge at ss_cold. without them
-* ngspice falls back to a transient operating point, which silently drops the output presets
-.option rshunt=1e12
-
 .ic v(outp_high_1p0)={vdd} v(outn_high_1p0)={vdd} v(outp_low_1p0)=0 v(outn_low_1p0)=0
 .ic v(outp_high_1p8)={vdd} v(outn_high_1p8)={vdd} v(outp_low_1p8)=0 v(outn_low_1p8)=0
 

@@ -301,3 +301,185 @@ smaller than the review's estimate for 2 um units, although it moves the flicker
 kept is the slip of one digit in the width alone, 1 um units at their 38.2 um length, which makes each
 resistor about ten times its value and lowers the dynamic range to 82.5 dB at ss_hot and 85.5 dB at
 ff_cold.
+
+Current density of the core's routes
+------------------------------------
+
+The released core took each output device's 1.13 mA through one Via1 and one Via2 per stub and two Via3
+at the trunk, against the kit's 0.4 mA a cut at 105 C (R25). The kit's table (SG13G2 process
+specification, current density section, 105 C) allows 1 mA per um of Metal1, 2 mA per um of Metal2 to
+Metal5 above 0.3 um and 0.6 mA in all at 0.3 um and below, and 0.4 mA a cut of Via1 to Via4. The layout
+script now draws every route that carries more than 0.2 mA for twice its peak current (``MARGIN`` in
+layout/gopeli_core.py): the widths and the cut counts follow from the currents in its ``CURRENT`` table,
+which are those of the operating point at tt (doc/operating_points.rst), with 1.5 mA for the output
+devices at the peak of a full-scale swing into the load, and the sinks' whole 0.42 mA in the input pair
+and the NMOS cascodes while the first stage slews.
+
+- Each output device's drain reaches its track through a Metal2 strap as wide as the device, with a row
+  of Via1 along its whole drain bus (94 cuts for M11, 146 for M13) and three rows of Via2 across the
+  1.5 um Metal3 track. The trunk at the core's edge is 3 um of Metal4 doubled in Metal5, with 21 cuts of
+  Via3 and of Via4 at each end. It was 1.2 um of Metal4 with two Via3.
+- M11's source leaves through a Via1 row along the ring above it, into 2 um of Metal2 over the ring and
+  a Metal2 strip about 18 um wide down the core's edge to the AVSS rail. M13's source lies in the AVDD
+  ring, whose via stacks (8 cuts of Via1 and Via2 every 8 um) take it to the rail.
+- The Metal1 over each source and drain of a device is widened to its share of the current, 2/ng of it
+  on the inner stripes: 0.30 um on M11, 0.28 um on M13, 0.26 um on M0, 0.24 um on the sinks and 0.22 um
+  on ME3, against the PCell's 0.16 um. It runs over the whole finger and keeps 0.24 um from its
+  neighbours.
+- A stub that carries more than 0.2 mA gets two cuts or more of each via and a wider Metal2 where it
+  needs it, and the tail reaches the pair's ring through drops of two cuts.
+
+The folding sinks and the CMFB diodes ME3/ME4, all of 14 um length, are drawn in two rows of the same
+order: a dummy, ME3, M3A, M3B, then M4B, M4A, ME4 and a dummy. Each device is split in two halves of
+equal fingers, and the upper row is flipped and carries the nets of the lower one mirrored, so every
+device has one half in each row and its centroid on the axis. Both rows take their drains to the c0
+channel between them. The lower row's gates also go to c0, and the upper row's to c1, because their stubs
+would meet those of the lower row in the gaps. Metal4 jumpers over the upper row join VBN, VCMC, DR, DA
+and DB from c0 to c1, the F1 and F2 trunks at the edges reach c0, and substrate strips lie above each
+row. ME5/ME6 stand under the NMOS cascodes M5/M6 on the axis, between substrate strips, with one strip on
+the axis for both. Their drains meet the error pair's drains on the VCMC and DR tracks of c1, and their
+sources reach ME3/ME4 through the DA and DB tracks of c1 and the jumpers. The power-down clamps MEA/MEB
+(on DA and DB) and MEC/MED (on VCMC and DR) hang beside MC5 to MC7 and MC1/MC2 between the wells and the
+output devices, MEC on the left and MED in its mirrored place. MC5 is drawn as two halves of 1 um, one in
+each half of the core, on a TAIL track of c1 that trunks at both edges join to c3. The Miller capacitors
+lie over the NMOS rows with their top at the NMOS ring, so that the nulling resistor's link lands on a
+top plate.
+
+The figures below are measured on the GDS. The layout script writes beside it
+(build/gds/gopeli_core.routes.json) where each route of the left half runs, as centre lines on metal and
+windows of via cuts, with the share of the route's current that passes each. layout/routes.py then
+measures on the GDS the width of the metal across each centre line and counts the cuts in each window,
+and gives the kit's limit and the resistance of each part from 88 to 103 mOhm a square of metal and
+9 to 20 Ohm a cut (tool-notes). A part that carries a share s of the current counts s times its
+resistance and 1/s times its limit, so parallel stubs and stripes count once. Via cuts are those that
+the route's whole current shares: an array that carries 40 % of it counts 2.5 times. The narrowest metal
+includes the device's stripes, which carry only their share. The resistance leaves out the devices'
+own contacts, the MIM capacitor and the resistor body of Rz. The table is typed out by
+``$PYTHON_EXE layout/routes.py build/gds/gopeli_core.gds build/gds/gopeli_core.routes.json --rst`` after
+``make layout``, and tests/test_routes.py checks the script on strips and cuts of known size.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Route
+     - Current at rest / peak (mA)
+     - Narrowest metal (um)
+     - Via cuts
+     - Kit's limit (mA)
+     - Peak over limit
+     - Resistance (Ohm)
+   * - VOP, M13 drain to M11 drain
+     - 1.12 / 1.5
+     - M1 0.28, M2 19.30, M3 1.50, M4 3.00, M5 3.00
+     - V1 94, V2 141, V3 21, V4 42
+     - 3.00
+     - 0.50
+     - 5.9 to 8.5
+   * - M11 source to the AVSS rail
+     - 1.12 / 1.5
+     - M1 0.30, M2 2.00
+     - V1 96
+     - 3.00
+     - 0.50
+     - 1.4 to 1.8
+   * - M13 source to the AVDD rail
+     - 1.12 / 1.5
+     - M1 0.28
+     - V1 32, V2 32
+     - 3.08
+     - 0.49
+     - 0.8 to 1.5
+   * - TAIL, a half of M0 to the pair's sources
+     - 0.317 / 0.32
+     - M1 0.26, M2 0.30, M3 0.80
+     - V1 2, V2 2
+     - 0.65
+     - 0.49
+     - 26.3 to 49.7
+   * - M0 source to the AVDD rail, a half
+     - 0.317 / 0.32
+     - M1 0.26
+     - V1 8, V2 8
+     - 0.65
+     - 0.49
+     - 3.2 to 6.1
+   * - F1, the pair's drains to the sinks
+     - 0.317 / 0.42
+     - M1 0.24, M2 0.30, M3 0.45, M4 1.11
+     - V1 2.5, V2 2.5, V3 3
+     - 0.89
+     - 0.47
+     - 46.6 to 71.6
+   * - Sinks' sources to the AVSS rail, a side
+     - 0.416 / 0.43
+     - M1 0.24
+     - V1 148.2, V2 148.2
+     - 1.19
+     - 0.36
+     - 0.2 to 0.4
+   * - CTA, ME0A drain to ME1 source
+     - 0.203 / 0.21
+     - M1 0.16, M2 0.30, M3 0.40, M4 0.70
+     - V1 2, V2 2, V3 2
+     - 0.44
+     - 0.48
+     - 71.3 to 111.8
+   * - VCMC, ME1 drain to ME5 drain
+     - 0.203 / 0.21
+     - M1 0.16, M2 0.30, M3 0.40
+     - V1 2, V2 2
+     - 0.60
+     - 0.35
+     - 39.1 to 64.6
+   * - DA, ME5 source to ME3 drain
+     - 0.203 / 0.21
+     - M1 0.16, M2 0.30, M3 0.40, M4 0.70
+     - V1 2, V2 2, V3 2
+     - 0.44
+     - 0.48
+     - 54.6 to 92.3
+   * - ME3 source to the AVSS rail
+     - 0.203 / 0.21
+     - M1 0.22
+     - V1 96, V2 96
+     - 0.44
+     - 0.48
+     - 0.4 to 0.7
+   * - AVSS rail, a half
+     - 1.725 / 1.8
+     - M2 3.50, M3 3.50
+     - none
+     - 14.00
+     - 0.13
+     - 1.3 to 1.5
+   * - AVDD rail, a half
+     - 1.725 / 1.8
+     - M2 3.00, M3 3.00
+     - none
+     - 12.00
+     - 0.15
+     - 1.6 to 1.9
+   * - Miller path, X1 to VOP through Cc and Rz
+     - 0 / 0.3
+     - M2 0.30, M3 0.80, M4 0.70, M5 2.00
+     - V1 2, V2 2, V3 4, V4 4
+     - 0.60
+     - 0.50
+     - 23.5 to 48.8
+
+The worst route runs at half the kit's limit at its peak current (0.50, on the output devices' Metal1
+stripes and the Metal3 tracks of the output, and on the Miller path while it slews), so every route
+holds twice its peak. The capacitance-only extraction does not see these resistances (R31), so the rows
+are simulated without them. The output route puts 5.9 to 8.5 Ohm between M13 and M11, where the
+released trunk of 1.2 um alone had about 12 Ohm, and the VOP port lies on the trunk between them. M11's
+source sees 1.4 to 1.8 Ohm to the rail and each half of each rail 1.3 to 1.9 Ohm. The Miller path adds
+23 to 49 Ohm in series with Rz, which is about 1.75 kOhm of rppd, so the zero moves by 1.3 to 2.8 %. The
+routes of the tail, the folding nodes and the CMFB (26 to 112 Ohm) lie in series with current sources
+only.
+
+The drawn core is 68,860 um2 (224.3 um by 307.1 um), down from 85,532 um2 with the sinks in one row, and
+it is DRC-clean, LVS-matched and clean in layout/rules.py (LU.b and the wide-metal spacing). It stays
+above the plan's 60,000 um2, because the 24 sink and diode fingers of 14 um with their four dummies need
+two rows 218 um wide, and the three NMOS rows with their channels take 135 um of height under the 172 um
+of the sense resistors, the input pair and the PMOS row. At this width the plan's area would need a core
+40 um lower.

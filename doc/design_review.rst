@@ -4,8 +4,10 @@ Design review
 The plan of the driver was reviewed before design work by readers who had no part in it and who worked
 concrete cases through it by hand. A second reading of the plan added R12. After the first build its
 netlists, operating points and waveforms were read and simulated again at the corners (R13 to R19), and
-one more reader took the revised plan by hand (R20 to R24). Each finding below gives the
-failing case, its severity, the fix, and the bench, row or run of this project that covers it.
+one more reader took the revised plan by hand (R20 to R24). The released driver was then read and
+simulated at the corners on its extracted core, power-down operating points and output routes included
+(R25 to R33 and R36). Each finding below gives the failing case, its severity, the fix, and the bench,
+row or run of this project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -178,3 +180,69 @@ failing case, its severity, the fix, and the bench, row or run of this project t
      - Input-pair term added, with Veff from the operating point.
      - ``make model-compare``, recorded in doc/model_compare.rst: the model against transistor runs
        at 200 kHz and 1 MHz, at tt and ss_hot.
+   * - R25
+     - high
+     - Each output device's 1.13 mA of drain current passed one Via1 and one Via2 per stub (0.57 mA
+       per via) and two Via3 at the trunk, against the kit's 0.4 mA per via at 105 C.
+     - Every route above 0.2 mA drawn with wires and via arrays sized against the kit's
+       current-density table (SG13G2 process specification, current density section).
+     - The route table in doc/design_notes.rst (Current density of the core's routes), with the
+       current, width, via count, the kit's limit and the resistance of each route.
+   * - R26
+     - high
+     - With PD high at 3.6 V, TAIL, F1 and F2 had no DC path and rose to 3.58 V through leakage, so
+       the sinks and M5/M6 held 3.58 V unlisted and the operating point fell back to a transient.
+     - PD-gated NMOS clamps MC5, MC6 and MC7 from TAIL, F1 and F2 to AVSS.
+     - The stress listing on a settled power-down at 3.6 V at -40 C and 105 C (doc/stress.rst), row
+       ipd at every corner, and no transient operating point in function, iq and step.
+   * - R27
+     - medium
+     - The output noise over the driver's own bandwidth gives about 75 dB against full scale, which a
+       SAR converter folds into its band.
+     - Open: the model's integration through the application's RC filter comes with the second gain.
+     - Listed in signoff/pending.
+   * - R28
+     - medium
+     - The swapped CMFB error pair was caught only by LVS, because the extraction did not contain the
+       slip. Swapped in both views it fails function, vocm, iq and stb.
+     - The fault planted in both the schematic and the layout script
+       (tests/faults/cmfb_pair_swapped_both.patch).
+     - [[fault]] in signoff/gopeli.toml with fails = "spec:vocm".
+   * - R29
+     - medium
+     - The VCMC diode ran at 1.3 V to 1.55 V from drain to source against the sinks' 0.65 V to 0.9 V,
+       so the error pair held an imbalance that RD turned into output common-mode error.
+     - NMOS cascodes ME5/ME6 hold the diodes at the folding node's voltage, and ME3/ME4 are sized for
+       the error amplifier's tail current, so RD sets the common-mode margin alone.
+     - Rows vocm and pm_cm at every corner. ``make crossings`` at the crossings.
+   * - R30
+     - medium
+     - loop_gain_1m was 24.48 dB at ss_hot against 24 dB, 0.48 dB of margin.
+     - Wider output devices raise the output pole, so Cc keeps more of the crossover.
+     - Row loop_gain_1m at every corner, with 25 dB as the design target.
+   * - R31
+     - low
+     - Capacitance-only extraction does not simulate IR drop on the output and supply routes.
+     - Extraction kept. The routes are sized by R25 and their resistance is computed from the drawn
+       geometry.
+     - The R25 route table.
+   * - R32
+     - low
+     - The offset sigma is 0.20 mV on the extracted core against 0.77 mV on the schematic, because the
+       kit's width and length mismatch terms are not area-scaled and the extraction splits the pair
+       into 120 devices.
+     - The datasheet quotes the schematic's sigma as the conservative figure beside the extracted one.
+     - Row offset on the extracted core, and the offset bench with 30 seeds on the schematic.
+   * - R33
+     - low
+     - Six comments and design-note figures disagreed with the circuit, and the datasheet heading
+       named 5 pF where the benches load 10 pF from each output to AVSS.
+     - Comments and notes corrected from an operating-point listing, and the load stated as the
+       benches apply it.
+     - ``make oppoints`` (doc/operating_points.rst) at tt, ss_hot and ff_cold.
+   * - R36
+     - medium
+     - A TAIL clamp to AVDD would turn the input pair on into the F1/F2 clamps (0.1 mA to 0.45 mA),
+       and a TAIL left open is set by leakage alone.
+     - TAIL, F1 and F2 clamped to AVSS. M0's 3.6 V in power-down is a listed exception beside M7/M8.
+     - As R26, and row ipd at every corner.

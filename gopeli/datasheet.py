@@ -34,6 +34,8 @@ LINES = (
     Line("gopeli", "function", "Differential gain", "100 kHz, 2 Vppd", "V/V", EXTRACTED, 4),
     Line("gopeli", "vocm", "Output common-mode error", "against VOCM", "mV", EXTRACTED, 2),
     Line("gopeli", "thd", "THD", "20 kHz, 2 Vppd", "dBc", EXTRACTED, 1),
+    Line("gopeli", "thd_200k", "THD", "200 kHz, 2 Vppd", "dBc", EXTRACTED, 1),
+    Line("gopeli", "thd_1m", "THD", "1 MHz, 2 Vppd", "dBc", EXTRACTED, 1),
     Line("gopeli", "thd_mismatch", "THD with mismatch", "20 kHz, 2 Vppd, worst of 10 samples", "dBc", EXTRACTED, 1),
     Line("gopeli", "thd_model_mismatch", "THD from the model", "20 kHz, 2 Vppd, worst of 10 samples", "dBc",
          MODEL, 1),

@@ -80,7 +80,8 @@ def distortion(folders, output):
     for axes in (by_frequency, by_amplitude):
         axes.grid(True, which="both", alpha=0.3)
         axes.legend(fontsize=7)
-    figure.tight_layout()
+    figure.tight_layout(rect=(0.0, 0.04, 1.0, 1.0))
+    figure.text(0.01, 0.01, "runs of the compare bench: " + ", ".join(str(Path(f)) for f in folders), fontsize=6)
     figure.savefig(output)
     plt.close(figure)
 

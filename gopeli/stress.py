@@ -12,8 +12,9 @@ RATING = 3.3
 # source amplitude per side for 2 Vppd at the outputs, and the overdrive applied to it
 FULL_SCALE = 0.2625
 OVERDRIVE = 2
-STATES = ("normal", "powerdown", "transition")
-STATE_NAMES = {"normal": "normal", "powerdown": "power-down", "transition": "PD transition"}
+STATES = ("normal", "powerdown", "transition", "settled")
+STATE_NAMES = {"normal": "normal", "powerdown": "power-down", "transition": "PD transition",
+               "settled": "settled power-down"}
 LISTING = "stress.txt"
 HEADER = ("supply", "output_peak")
 
@@ -38,28 +39,46 @@ RELEASE = "line clamped to a rail in power-down, which crosses the supply for un
 SINK_RELEASE = ("folding sink, whose drain F1 or F2 rises near AVDD for under 0.5 us after PD is released, "
                 "until VCMC recovers")
 ASSERT = "power-down clamp on T1 or T2, which overshoot AVDD by about 0.1 V as PD is asserted"
+TAIL_SOURCE = "tail source between AVDD and TAIL, which is clamped to AVSS"
+TAIL_RELEASE = ("power-down clamp on TAIL, which rises near AVDD with F1 and F2 for under 0.5 us after PD is "
+                "released, until VCMC recovers")
+FOLD_RELEASE = ("power-down clamp on F1 or F2, which rise near AVDD for under 0.5 us after PD is released and "
+                "fall about 0.1 V below AVSS as PD is asserted")
+OUTPUT_DIP = ("output source, whose drain OUTP or OUTN dips toward AVSS for about 20 ns while the first stage "
+              "starts after PD is released")
+
+# a settled power-down holds the same lines on the same rails as the power-down window
+POWERDOWN = {
+    "xbias.xmi1": INVERTER,
+    "xbias.xmi2": INVERTER,
+    "xbias.xmk1": CLAMP,
+    "xbias.xmk2": CLAMP,
+    "xbias.xmk3": CLAMP,
+    "xbias.xmk4": CLAMP,
+    "xbias.xmk5": CLAMP,
+    "xcore.xota.xmc1": CLAMP,
+    "xcore.xota.xmc2": CLAMP,
+    "xcore.xota.xmc3": CLAMP,
+    "xcore.xota.xmc4": CLAMP,
+    "xcore.xota.xmc5": CLAMP,
+    "xcore.xota.xmc6": CLAMP,
+    "xcore.xota.xmc7": CLAMP,
+    "xcore.xcmfb.xmec": CLAMP,
+    "xcore.xcmfb.xmed": CLAMP,
+    "xcore.xcmfb.xmea": CLAMP,
+    "xcore.xcmfb.xmeb": CLAMP,
+    "xcore.xota.xm0": TAIL_SOURCE,
+    "xcore.xota.xm7": between("PMOS cascode", "T1", "X1"),
+    "xcore.xota.xm8": between("PMOS cascode", "T2", "X2"),
+    "xbias.xmb1": between("bias mirror", "VBP", "VBN"),
+    "xbias.xmb3": between("bias mirror", "VBPS", "VBN"),
+    "xbias.xmb5": between("bias mirror", "VBPC", "VBN"),
+    "xbias.xmb7": between("bias mirror", "VBP", "VBNC"),
+}
 
 EXCEPTIONS = {
     ("xbias.xmi1", "normal"): INVERTER,
     ("xbias.xmi2", "normal"): INVERTER,
-    ("xbias.xmi1", "powerdown"): INVERTER,
-    ("xbias.xmi2", "powerdown"): INVERTER,
-    ("xbias.xmk1", "powerdown"): CLAMP,
-    ("xbias.xmk2", "powerdown"): CLAMP,
-    ("xbias.xmk3", "powerdown"): CLAMP,
-    ("xbias.xmk4", "powerdown"): CLAMP,
-    ("xbias.xmk5", "powerdown"): CLAMP,
-    ("xcore.xota.xmc1", "powerdown"): CLAMP,
-    ("xcore.xota.xmc2", "powerdown"): CLAMP,
-    ("xcore.xota.xmc3", "powerdown"): CLAMP,
-    ("xcore.xota.xmc4", "powerdown"): CLAMP,
-    ("xcore.xcmfb.xmec", "powerdown"): CLAMP,
-    ("xcore.xota.xm7", "powerdown"): between("PMOS cascode", "T1", "X1"),
-    ("xcore.xota.xm8", "powerdown"): between("PMOS cascode", "T2", "X2"),
-    ("xbias.xmb1", "powerdown"): between("bias mirror", "VBP", "VBN"),
-    ("xbias.xmb3", "powerdown"): between("bias mirror", "VBPS", "VBN"),
-    ("xbias.xmb5", "powerdown"): between("bias mirror", "VBPC", "VBN"),
-    ("xbias.xmb7", "powerdown"): between("bias mirror", "VBP", "VBNC"),
     ("xbias.xmi1", "transition"): INVERTER,
     ("xbias.xmi2", "transition"): INVERTER,
     ("xbias.xmk1", "transition"): CLAMP,
@@ -69,7 +88,16 @@ EXCEPTIONS = {
     ("xbias.xmk5", "transition"): CLAMP,
     ("xcore.xota.xmc1", "transition"): CLAMP,
     ("xcore.xota.xmc2", "transition"): CLAMP,
+    ("xcore.xota.xmc5", "transition"): TAIL_RELEASE,
+    ("xcore.xota.xmc6", "transition"): FOLD_RELEASE,
+    ("xcore.xota.xmc7", "transition"): FOLD_RELEASE,
+    ("xcore.xota.xm0", "transition"): TAIL_SOURCE,
     ("xcore.xcmfb.xmec", "transition"): CLAMP,
+    ("xcore.xcmfb.xmed", "transition"): CLAMP,
+    ("xcore.xcmfb.xmea", "transition"): CLAMP,
+    ("xcore.xcmfb.xmeb", "transition"): CLAMP,
+    ("xcore.xota.xm13", "transition"): OUTPUT_DIP,
+    ("xcore.xota.xm14", "transition"): OUTPUT_DIP,
     ("xcore.xota.xmc3", "transition"): ASSERT,
     ("xcore.xota.xmc4", "transition"): ASSERT,
     ("xbias.xmb1", "transition"): between("bias mirror", "VBP", "VBN"),
@@ -83,6 +111,9 @@ EXCEPTIONS = {
     ("xcore.xota.xm4a", "transition"): SINK_RELEASE,
     ("xcore.xota.xm4b", "transition"): SINK_RELEASE,
 }
+for device, reason in POWERDOWN.items():
+    EXCEPTIONS[(device, "powerdown")] = reason
+    EXCEPTIONS[(device, "settled")] = reason
 
 
 class StressError(ValueError):
@@ -122,7 +153,8 @@ DECK_HEAD = """gopeli stress
 VDD avdd 0 {vdd}
 VOC vocm 0 {vocm}
 IREF avdd iref {iref}
-VPD pdsource 0 pwl(0 0 {assert} 0 {assert_top} {vdd} {release} {vdd} {release_bottom} 0)
+* the dc value holds pd high in the operating point alone, and the transient starts from pd low
+VPD pdsource 0 dc {vdd} pwl(0 0 {assert} 0 {assert_top} {vdd} {release} {vdd} {release_bottom} 0)
 RPD pdsource pd 50
 VSP sp 0 sin({vocm} {vsig} {fsig})
 VSN sn 0 sin({vocm} {-vsig} {fsig})
@@ -137,6 +169,20 @@ xdut {top_nets} gopeli
 .control
 set num_threads=1
 save {saves}
+
+* settled power-down
+op
+let supply = v(avdd)
+let pd_level = v(pd)
+if pd_level < 0.9*supply
+  echo "pd is not high in the operating point"
+  quit 1
+end
+echo "supply $&supply" > {listing}
+let mask = 1
+set state = settled
+{settled}
+
 tran 10n {stop} 0 20n
 
 * states from the pd edges
@@ -177,7 +223,6 @@ let out_peak_v = vecmax(normal*abs(v(outp) - v(outn)))
 echo "out_peak_v = $&out_peak_v"
 
 * largest magnitudes of every device in each state
-echo "supply $&supply" > {listing}
 echo "output_peak $&out_peak_v" >> {listing}
 foreach state normal powerdown transition
 let mask = $state
@@ -210,16 +255,18 @@ def write_deck(cells, top="gopeli"):
         "full_scale": f"{FULL_SCALE:g}",
         "amplitude": f"{OVERDRIVE * FULL_SCALE:g}",
     }
-    head = DECK_HEAD
-    for key, value in fields.items():
-        head = head.replace("{" + key + "}", value)
     body = []
     for name, drain, gate, source in found:
         body.append(f"let vgs = vecmax(mask*{magnitude(gate, source)})")
         body.append(f"let vgd = vecmax(mask*{magnitude(gate, drain)})")
         body.append(f"let vds = vecmax(mask*{magnitude(drain, source)})")
         body.append(f'echo "{short_name(name)} $state $&vgs $&vgd $&vds" >> {LISTING}')
-    return head + "\n".join(body) + "\n" + DECK_TAIL
+    body = "\n".join(body)
+    fields["settled"] = body
+    head = DECK_HEAD
+    for key, value in fields.items():
+        head = head.replace("{" + key + "}", value)
+    return head + body + "\n" + DECK_TAIL
 
 
 def short_name(device):
@@ -282,62 +329,81 @@ def summary(rows, exceptions=EXCEPTIONS):
     return peaks, over, unlisted
 
 
-def document(path, corner, exceptions=EXCEPTIONS):
-    header, rows = read_listing(path)
-    _, over, unlisted = summary(rows, exceptions)
+def unlisted_sentence(count):
+    if count == 0:
+        return "Each is a listed exception, with its reason."
+    if count == 1:
+        return "One of them has no reason in the circuit's function and is marked as not listed."
+    return f"{count} of them have no reason in the circuit's function and are marked as not listed."
+
+
+def document(runs, corner, exceptions=EXCEPTIONS):
+    if not runs:
+        raise StressError("no listing given")
+    listings = []
+    for temperature, path in runs:
+        header, rows = read_listing(path)
+        if listings and set(rows) != set(listings[0][2]):
+            raise StressError(f"{path}: other devices than {runs[0][1]}")
+        listings.append((temperature, header, rows))
+    temperatures = " and ".join(f"{temperature} C" for temperature, _ in runs)
+    folders = " and ".join(str(Path(path).parent) for _, path in runs)
     linear_peak = 2000 / 1050 * 2 * OVERDRIVE * FULL_SCALE
-    exceeding = {state: [device for device, s in over if s == state] for state in STATES}
     paragraphs = [
         f"The sg13_hv devices are rated for {RATING} V between gate and source, and the driver runs from up to "
         f"3.6 V. The listing below holds VGS, VGD and VDS of every MOS device to the same {RATING} V, in normal "
-        f"operation, in power-down and across the PD edges at {corner}. It is typed out by ``python3 -m gopeli.stress table`` "
-        f"(``make stress``) from the listing that the stress testbench wrote in {Path(path).parent}.",
+        f"operation, in power-down and across the PD edges at {corner}, at {temperatures}. It is typed out by "
+        f"``python3 -m gopeli.stress table`` (``make stress``) from the listings that the stress testbench wrote "
+        f"in {folders}. Each run is made by ``signoff sim signoff/gopeli_schematic.toml stress --corner {corner} "
+        "--at temp=T``, with T the temperature in C.",
 
         "The testbench runs the whole driver on the schematic netlists with estimated wire loads, loaded with "
-        "10 kOhm across the outputs and 10 pF from each output to AVSS. A 100 kHz sine of "
+        "10 kOhm across the outputs and 10 pF from each output to AVSS. Its operating point is taken with PD "
+        "held at AVDD, which gives the settled power-down that leakage reaches after a long time. A 100 kHz sine of "
         f"{OVERDRIVE:g} times the full-scale amplitude ({OVERDRIVE * FULL_SCALE:g} V per side through 50 Ohm) "
-        f"drives the inputs throughout. PD is asserted through 50 Ohm with a 10 ns edge at {PD_ASSERT * 1e6:g} us "
-        f"and released at {PD_RELEASE * 1e6:g} us, and the run ends at {STOP * 1e6:g} us. A time point counts as "
-        "normal operation while PD is within 10 % of AVSS and as power-down while PD is within 10 % of AVDD, "
-        f"after the first {SETTLE * 1e6:g} us of the run and of each state. The {SETTLE * 1e6:g} us that follow "
-        "each PD edge form the third state, PD transition, in which the bias lines and the first stage leave "
-        "their clamps or return to them.",
-
-        f"AVDD was {header['supply']:.2f} V. The differential output peaked at {header['output_peak']:.3f} V in "
-        f"normal operation, where a linear driver reaches {linear_peak:.3f} V. Of the {len(rows)} device states, "
-        f"{len(exceeding['normal'])} in normal operation, {len(exceeding['powerdown'])} in power-down and "
-        f"{len(exceeding['transition'])} in PD transition exceed {RATING} V. "
-        + (f"{len(unlisted)} of them have no reason in the circuit's function and are marked as not listed."
-           if unlisted else "Each is a listed exception, with its reason.")
-        + " The table gives the largest magnitude of each voltage over the state, in volts.",
+        "then drives the inputs throughout a transient that starts with PD low. PD is asserted through 50 Ohm "
+        f"with a 10 ns edge at {PD_ASSERT * 1e6:g} us and released at {PD_RELEASE * 1e6:g} us, and the run ends "
+        f"at {STOP * 1e6:g} us. A time point counts as normal operation while PD is within 10 % of AVSS and as "
+        "power-down while PD is within 10 % of AVDD, after the first "
+        f"{SETTLE * 1e6:g} us of the run and of each state. The {SETTLE * 1e6:g} us that follow each PD edge "
+        "form the state PD transition, in which the bias lines and the first stage leave their clamps or return "
+        "to them.",
     ]
+    unlisted_all = set()
+    for temperature, header, rows in listings:
+        _, over, unlisted = summary(rows, exceptions)
+        unlisted_all.update(unlisted)
+        exceeding = {state: sum(1 for _, s in over if s == state) for state in STATES}
+        paragraphs.append(
+            f"At {temperature} C, AVDD was {header['supply']:.2f} V and the differential output peaked at "
+            f"{header['output_peak']:.3f} V in normal operation, where a linear driver reaches {linear_peak:.3f} V. "
+            f"Of the {len(rows)} device states, {exceeding['normal']} in normal operation, "
+            f"{exceeding['powerdown']} in power-down, {exceeding['transition']} in PD transition and "
+            f"{exceeding['settled']} in settled power-down exceed {RATING} V. "
+            + unlisted_sentence(len(unlisted)))
+    paragraphs.append("The table gives the largest magnitude of each voltage over the state, in volts.")
+
     lines = ["Device stress", "=============", ""]
     for paragraph in paragraphs:
         lines += textwrap.wrap(paragraph, 105, break_on_hyphens=False) + [""]
-    lines += [
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Device",
-        "     - State",
-        "     - VGS",
-        "     - VGD",
-        "     - VDS",
-        "     - Exception",
-    ]
-    order = list(dict.fromkeys(device for device, _ in rows))
+    lines += [".. list-table::", "   :header-rows: 1", "", "   * - Device", "     - State"]
+    for temperature, _ in runs:
+        lines += [f"     - {name} at {temperature} C" for name in ("VGS", "VGD", "VDS")]
+    lines.append("     - Exception")
+    order = list(dict.fromkeys(device for device, _ in listings[0][2]))
     for device in order:
         for state in STATES:
-            values = rows[(device, state)]
-            if (device, state) in exceptions:
-                reason = exceptions[(device, state)]
-            elif max(values) > RATING:
+            key = (device, state)
+            if key in exceptions:
+                reason = exceptions[key]
+            elif key in unlisted_all:
                 reason = "not listed"
             else:
                 reason = ""
             lines.append(f"   * - {device}")
             lines.append(f"     - {STATE_NAMES[state]}")
-            lines += [f"     - {value:.3f}" for value in values]
+            for _, _, rows in listings:
+                lines += [f"     - {value:.3f}" for value in rows[key]]
             lines.append(f"     - {reason}".rstrip())
     return "\n".join(lines) + "\n"
 
@@ -358,8 +424,8 @@ def main(argv=None):
     listing = commands.add_parser("listing", help="figures of a stress run")
     listing.add_argument("file", nargs="?")
     table = commands.add_parser("table", help="the stress listing as a reStructuredText document")
-    table.add_argument("file")
     table.add_argument("--corner", required=True)
+    table.add_argument("--run", nargs=2, action="append", required=True, metavar=("TEMPERATURE", "FILE"))
     args = parser.parse_args(argv)
 
     try:
@@ -367,7 +433,7 @@ def main(argv=None):
             sys.stdout.write(write_deck(read_netlists(args.netlists)))
             return 0
         if args.command == "table":
-            sys.stdout.write(document(args.file, args.corner))
+            sys.stdout.write(document([tuple(run) for run in args.run], args.corner))
             return 0
         header, rows = read_listing(listing_path(args.file))
     except (StressError, OSError) as error:

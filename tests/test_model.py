@@ -126,40 +126,148 @@ def test_dynamic_range_falls_with_noise_and_gain():
 
 
 def one_pole_loop(gbw):
-    frequency = np.logspace(3, 8, 101)
-    return model.LoopGain(frequency, model.BETA * gbw / frequency)
+    return model.one_pole_loop(gbw)
+
+
+def cubic_stage(cubic=0.02, linear=0.1, span=400e-6, conductance=0.7e-3, capacitance=0.0):
+    """Vgs = 1.6 + linear u + cubic u^3 with u = (Id - 1.1 mA) / span, and a load G + j 2 pi f C"""
+    return model.OutputStage((1.6, linear, 0.0, cubic), 1.1e-3, span,
+                             complex(conductance, 2 * math.pi * 1e5 * capacitance), 1e5)
+
+
+def distortion_of(stage, gbw=50e6, veff=0.1, hd2=0.0):
+    return model.Distortion(one_pole_loop(gbw), stage, veff=veff, reference_frequency=1e5,
+                            reference_amplitude=1.0, hd2_reference=hd2)
 
 
 def test_loop_gain_reads_back_its_gbw():
     loop = one_pole_loop(40e6)
     assert loop.gbw() == pytest.approx(40e6, rel=1e-6)
     assert loop.at(2e5) == pytest.approx(model.BETA * 200.0, rel=1e-6)
+    assert loop.complex_at(2e5) == pytest.approx(-1j * model.BETA * 200.0, rel=1e-6)
     with pytest.raises(model.ModelError):
         loop.at(1e9)
 
 
-def test_pair_term_grows_as_frequency_cubed():
-    loop = one_pole_loop(26e6)
-    distortion = model.Distortion(loop, veff=0.118, reference_frequency=1e5, reference_amplitude=1.0,
-                                  hd2_reference=0.0, hd3_reference=1e-5)
+def test_harmonic_reads_a_known_phasor():
+    theta = 2 * math.pi * np.arange(64) / 64
+    samples = 0.3 + 2.0 * np.cos(theta) + 0.5 * np.cos(3 * theta - 0.4)
+    assert model.harmonic(samples, 1) == pytest.approx(2.0, abs=1e-12)
+    assert model.harmonic(samples, 3) == pytest.approx(0.5 * complex(math.cos(0.4), -math.sin(0.4)), abs=1e-12)
+
+
+def known_cubic():
+    # u = -U cos(theta) gives cubic U^3 cos^3 with a third harmonic of -cubic U^3 / 4
+    stage = cubic_stage()
+    swing = 0.7e-3 * 0.5 / 400e-6
+    return stage.gate_third(1e5, 1.0), -0.02 * swing**3 / 4
+
+
+def test_known_cubic_gives_its_third_harmonic():
+    x3, expected = known_cubic()
+    assert x3 == pytest.approx(expected, rel=1e-9)
+
+
+def test_a_factor_of_two_fails_the_known_answer(monkeypatch):
+    harmonic = model.harmonic
+    monkeypatch.setattr(model, "harmonic", lambda samples, order: 2 * harmonic(samples, order))
+    with pytest.raises(AssertionError):
+        test_known_cubic_gives_its_third_harmonic()
+
+
+def test_third_harmonic_grows_as_the_cube_of_the_swing():
+    stage = cubic_stage()
+    assert stage.gate_third(1e5, 0.5) / stage.gate_third(1e5, 1.0) == pytest.approx(0.125, rel=1e-9)
+    with pytest.raises(model.ModelError, match="outside the fitted range"):
+        stage.gate_third(1e5, 3.0)
+
+
+def test_capacitive_load_raises_the_swing_with_frequency():
+    stage = cubic_stage(conductance=0.6e-3, capacitance=25e-12)
+    low = abs(stage.gate_third(1e5, 1.0))
+    high = abs(stage.gate_third(1e6, 1.0))
+    load = abs(complex(0.6e-3, 2 * math.pi * 1e6 * 25e-12)) / abs(complex(0.6e-3, 2 * math.pi * 1e5 * 25e-12))
+    assert high / low == pytest.approx(load**3, rel=1e-9)
+
+
+def test_fit_recovers_the_output_stage():
+    theta = 2 * math.pi * np.arange(512) / 512
+    output = 1.5 + 0.55 * np.cos(np.tile(theta, 2))
+    current = 1.1e-3 - 0.7e-3 * (output - 1.5)
+    u = (current - 1.1e-3) / (0.7e-3 * 0.55)
+    gate = 1.6 + 0.1 * u + 0.02 * u**3
+    stage = model.fit_output_stage(current, gate, output, 1e5, points=512)
+    assert stage.bias == pytest.approx(1.1e-3, rel=1e-9)
+    assert stage.admittance == pytest.approx(0.7e-3, rel=1e-9)
+    assert stage.output_common_mode == pytest.approx(1.5, rel=1e-9)
+    assert stage.gm() == pytest.approx(0.7e-3 * 0.55 / 0.1, rel=1e-6)
+    expected = -0.02 * (0.7e-3 * 0.5 / (0.7e-3 * 0.55)) ** 3 / 4
+    assert stage.gate_third(1e5, 1.0) == pytest.approx(expected, rel=1e-6)
+
+
+def test_drain_voltage_off_the_reference_path_moves_the_gate():
+    stage = cubic_stage()
+    moved = model.OutputStage(stage.coefficients, stage.bias, stage.span, stage.admittance, 1e5,
+                              drain_coefficients=(1.5, 0.5), feedthrough_coefficients=(-0.05, 0.0, 0.02),
+                              output_common_mode=1.5)
+    current = np.array([1.1e-3, 1.3e-3])
+    assert moved.gate(current) == pytest.approx(stage.gate(current), rel=1e-12)
+    assert moved.gate(current, np.array([1.6, 1.75])) == pytest.approx(stage.gate(current) + [-0.005, 0.0], abs=1e-12)
+
+
+def test_output_term_is_the_gate_harmonic_over_the_loop_at_three_times_f():
+    stage = cubic_stage()
+    distortion = distortion_of(stage, gbw=50e6)
+    x3 = stage.gate_third(1e6, 1.0)
+    t3 = model.BETA * 50e6 / (1j * 3e6)
+    a2 = stage.gm() / 0.7e-3
+    expected = x3 / 0.5 / ((1 + 1 / a2) * (1 + t3))
+    assert distortion.output_hd3(1e6, 1.0) == pytest.approx(expected, rel=1e-6)
+    assert abs(distortion.output_hd3(1e6, 1.0)) == pytest.approx(abs(x3) / 0.5 / 1.175 / abs(1 + t3), rel=1e-6)
+
+
+def test_pair_term_grows_as_frequency_cubed_and_is_referred_through_the_loop():
+    distortion = distortion_of(cubic_stage(), gbw=26e6, veff=0.118)
     vid = 1.0 * 1e6 / 26e6
-    expected = (vid / 0.118) ** 2 / 32 * 1e6 / (model.BETA * 26e6)
-    assert distortion.pair_hd3(1e6, 1.0) == pytest.approx(expected, rel=1e-6)
-    assert distortion.pair_hd3(1e6, 1.0) / distortion.pair_hd3(1e5, 1.0) == pytest.approx(1000.0, rel=1e-6)
+    t3 = model.BETA * 26e6 / (1j * 3e6)
+    expected = (vid / 0.118) ** 2 / model.PAIR_CONSTANT * 1e6 / (model.BETA * 26e6) * abs(t3 / (1 + t3))
+    assert abs(distortion.pair_hd3(1e6, 1.0)) == pytest.approx(expected, rel=1e-6)
+    low = distortion.pair_hd3(1e4, 1.0)
+    assert abs(distortion.pair_hd3(1e5, 1.0) / low) == pytest.approx(1000.0, rel=1e-3)
 
 
-def test_output_and_second_order_terms_scale_with_amplitude_and_loop():
-    loop = one_pole_loop(50e6)
-    distortion = model.Distortion(loop, veff=0.1, reference_frequency=1e5, reference_amplitude=1.0,
-                                  hd2_reference=1e-5, hd3_reference=1e-4)
-    hd2, output_hd3, _ = distortion.terms(1e5, 1.0)
-    assert hd2 == pytest.approx(1e-5, rel=1e-6)
-    assert output_hd3 == pytest.approx(1e-4 - distortion.pair_hd3(1e5, 1.0), rel=1e-6)
-    hd2_high, output_high, _ = distortion.terms(1e6, 0.5)
-    assert hd2_high == pytest.approx(hd2 * 0.5 * 10.0, rel=1e-6)
-    assert output_high == pytest.approx(output_hd3 * 0.25 * 10.0, rel=1e-6)
-    assert model.dbc(distortion.thd(1e5, 1.0)) == pytest.approx(
-        20 * math.log10(math.sqrt(1e-10 + 1e-8)), abs=0.01)
+def test_pair_and_output_terms_of_opposite_sign_partly_cancel():
+    distortion = distortion_of(cubic_stage(cubic=0.012), gbw=50e6, veff=0.08)
+    _, output_hd3, pair_hd3 = distortion.terms(1e6, 1.0)
+    assert (output_hd3 * pair_hd3.conjugate()).real < 0.0
+    assert 0.1 < abs(pair_hd3) / abs(output_hd3) < 0.9
+    assert distortion.thd(1e6, 1.0) < abs(output_hd3) - 0.9 * abs(pair_hd3)
+    assert distortion.thd(1e6, 1.0) < math.hypot(abs(output_hd3), abs(pair_hd3))
+
+
+def test_second_harmonic_scales_with_amplitude_and_loop():
+    distortion = distortion_of(cubic_stage(), gbw=50e6, hd2=1e-5)
+    assert distortion.hd2(1e5, 1.0) == pytest.approx(1e-5, rel=1e-6)
+    assert distortion.hd2(1e6, 0.5) == pytest.approx(1e-5 * 0.5 * 10.0, rel=1e-6)
+
+
+def test_saturation_margin_ignores_devices_that_are_off_and_points_beyond_full_scale():
+    columns = {"v(outp)": np.array([1.5, 2.0, 2.05]), "v(outn)": np.array([1.5, 1.0, 0.95]),
+               "margin_0": np.array([0.3, 0.12, -0.2]), "current_0": np.array([1e-4, 1e-4, 1e-4]),
+               "margin_1": np.array([-1.0, -1.0, -1.0]), "current_1": np.array([0.0, 0.0, 0.0])}
+    assert model.saturation_margin(columns) == pytest.approx(0.12)
+    columns["current_0"] = np.zeros(3)
+    with pytest.raises(model.ModelError, match="no conducting device"):
+        model.saturation_margin(columns)
+
+
+def test_loop_file_needs_its_phase(tmp_path):
+    path = tmp_path / "loop.txt"
+    path.write_text(" frequency tdm_mag\n 1e3 100\n 1e6 10\n")
+    with pytest.raises(model.ModelError, match="no column"):
+        model.read_loop(path)
+    path.write_text(" frequency tdm_mag tdm_phase\n 1e3 100 -0.1\n 1e6 10 -1.6\n")
+    assert model.read_loop(path).complex_at(1e6) == pytest.approx(10 * complex(math.cos(-1.6), math.sin(-1.6)))
 
 
 # files
@@ -235,6 +343,11 @@ X7 TAIL VIP F1 AVDD sg13_hv_pmos w=50u l=0.8u
 XM1 F1 INP TAIL VDD sg13_hv_pmos w=6000u l=0.8u ng=120
 XM2 F2 INN TAIL VDD sg13_hv_pmos w=6000u l=0.8u ng=120
 XM3 F1 BIAS VSS VSS sg13_hv_nmos w=10u l=1u
+XM5 X1 CASC F1 VSS sg13_hv_nmos w=40u l=1u
+XM7 X1 CASP T1 VDD sg13_hv_pmos w=50u l=1u
+XM11 OUTP X1 VSS VSS sg13_hv_nmos w=16u l=0.6u ng=8
+XM12 OUTN X2 VSS VSS sg13_hv_nmos w=16u l=0.6u ng=8
+XM6 X2 CASC F2 VSS sg13_hv_nmos w=40u l=1u
 .ends
 """
 
@@ -265,3 +378,19 @@ def test_echoed_figure_must_appear_once():
         model.echoed("model_gain = 1\nmodel_gain = 2\n", "model_gain", "noise")
     with pytest.raises(model.ModelError, match="not a number"):
         model.echoed("model_gain = nan-ish\n", "model_gain", "noise")
+
+
+def test_output_devices_and_their_gates_found_through_the_hierarchy(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST)
+    cells = model.read_netlist(path)
+    assert model.output_devices(cells, "vop") == (["n.xdut.xcore.xota.xm11.nsg13_hv_nmos"], "xdut.xcore.xota.x1")
+    assert [device for device, _ in model.gate_devices(cells)] == [
+        "n.xdut.xcore.xota.xm5.nsg13_hv_nmos", "n.xdut.xcore.xota.xm7.nsg13_hv_pmos",
+        "n.xdut.xcore.xota.xm6.nsg13_hv_nmos"]
+    saved, vectors, names = model.output_probe(cells, small_signal=True)
+    assert "@n.xdut.xcore.xota.xm11.nsg13_hv_nmos[gds]" in saved
+    assert "let gate_n = v(xdut.xcore.xota.x2)" in vectors
+    assert names.split()[:6] == ["gate_p", "gate_n", "drain_p", "drain_n", "gm_p", "gds_p"]
+    with pytest.raises(model.ModelError, match="sinks"):
+        model.output_devices(cells, "vip")

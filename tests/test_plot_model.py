@@ -21,9 +21,12 @@ def write_model_folder(folder, white=8e-9, flicker=4.6e-7):
 def write_compare_folder(folder):
     folder.mkdir(parents=True)
     rows = [",".join(model.COMPARE_FIELDS)]
-    rows.append("tt,200000,1.0,-84.0,-169,-84.0,-83.9,-173,-84.0,-133")
-    rows.append("tt,1e+06,1.0,-72.6,-136,-72.7,-69.4,-159,-70.1,-92")
+    rows.append("tt,200000,1.0,-84.0,-169,-84.0,-83.9,-173,-84.0,-90,-133,90,1560,1550")
+    rows.append("tt,1e+06,1.0,-72.6,-136,-72.7,-71.4,-159,-70.1,-90,-84,90,1610,1660")
+    rows.append("tt,1e+06,0.5,-86.6,-145,-86.6,-85.0,-165,-84.0,-90,-96,90,169,174")
+    rows.append("tt,200000,0.5,-97.7,-194,-97.7,-97.9,-179,-97.9,-90,-145,90,163,162")
     (folder / "compare.csv").write_text("\n".join(rows) + "\n")
+    (folder / "cells.spice").write_text("* gopeli_core, extracted by Magic\n.subckt gopeli_core A B\n.ends\n")
     curves = [",".join(plot_model.CURVE_FIELDS)]
     for frequency in np.logspace(np.log10(2e4), 6, 5):
         curves.append(f"frequency,{frequency:.6g},1,{-100 + 10 * np.log10(frequency / 2e4):.2f}")
@@ -63,7 +66,8 @@ def test_fit_without_the_common_mode_fails(tmp_path, capsys):
     assert "no single fit" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("bad", ["tt,200000,1.0,-84.0,-169", "tt,200000,1.0,x84.0,-169,-84.0,-83.9,-173,-84.0,-133"])
+@pytest.mark.parametrize("bad", ["tt,200000,1.0,-84.0,-169",
+                                 "tt,200000,1.0,x84.0,-169,-84.0,-83.9,-173,-84.0,-90,-133,90,1560,1550"])
 def test_garbled_compare_fails(tmp_path, capsys, bad):
     folder = write_compare_folder(tmp_path / "tt")
     text = (folder / "compare.csv").read_text().splitlines()
@@ -73,21 +77,42 @@ def test_garbled_compare_fails(tmp_path, capsys, bad):
     assert "line 2" in capsys.readouterr().err
 
 
-def test_record_writes_errors_and_fits_the_pair_constant(tmp_path, capsys):
+def test_record_writes_errors_and_judges_the_points(tmp_path, capsys):
     folder = write_compare_folder(tmp_path / "tt")
     assert model.main(["record", str(folder)]) == 0
-    text = capsys.readouterr().out
-    assert "+3.2" in text and "+0.1" in text
-    assert "is 32.0" in text
+    text = " ".join(capsys.readouterr().out.split())
+    assert "+1.2" in text and "+0.1" in text and "-0.2" in text
+    assert "The 4 points at 200 kHz and 1 MHz at full and half scale lie within 2 dB" in text
+    assert "largest error is +1.6 dB (tt, 1 MHz, 0.50 V peak)" in text
+    assert "as extracted from its layout" in text
+    assert "signoff sim compare/gopeli_compare.toml compare" in text
+
+
+def test_record_fails_beyond_two_decibels(tmp_path, capsys):
+    folder = write_compare_folder(tmp_path / "tt")
+    text = (folder / "compare.csv").read_text().replace("-72.7,-71.4,", "-72.7,-70.5,")
+    (folder / "compare.csv").write_text(text)
+    assert model.main(["record", str(folder)]) == 1
+    captured = capsys.readouterr()
+    assert "do not all lie within 2 dB" in " ".join(captured.out.split())
+    assert "+2.1 dB from the transistors" in captured.err
+
+
+def test_record_needs_the_run_netlist(tmp_path, capsys):
+    folder = write_compare_folder(tmp_path / "tt")
+    (folder / "cells.spice").unlink()
+    assert model.main(["record", str(folder)]) == 1
+    assert "no such file" in capsys.readouterr().err
 
 
 def test_pair_constant_fit_finds_a_planted_value():
     rows = []
-    for frequency, pair_32 in ((1e6, -70.0), (5e5, -80.0)):
-        pair_planted = 10 ** (pair_32 / 20) * 32 / 20.0
+    for pair_at_constant in (-90.0, -96.0):
+        pair_planted = 10 ** (pair_at_constant / 20) * model.PAIR_CONSTANT / 20.0
         output = 10 ** (-75 / 20)
-        rows.append({"model_hd2_dbc": -200.0, "model_output_hd3_dbc": -75.0, "model_pair_hd3_dbc": pair_32,
-                     "tran_thd_dbc": model.dbc(output + pair_planted)})
+        rows.append({"model_hd2_dbc": -200.0, "model_output_hd3_dbc": -75.0, "model_output_deg": -95.0,
+                     "model_pair_hd3_dbc": pair_at_constant, "model_pair_deg": 85.0,
+                     "tran_thd_dbc": model.dbc(output - pair_planted)})
     constant, error = model.fit_pair_constant(rows)
     assert constant == pytest.approx(20.0, abs=0.2)
     assert error == pytest.approx(0.0, abs=0.05)

@@ -16,16 +16,16 @@ C {iopin.sym} -560 -700 0 1 {name=p9 lab=AVDD}
 C {iopin.sym} -560 -200 0 1 {name=p10 lab=AVSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -230 0 0 {name=MB0
 l=14u
-w=4u
+w=7u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p
-ad=1.36p
-ps=8.68u
-pd=8.68u}
+as=2.38p
+ad=2.38p
+ps=14.68u
+pd=14.68u}
 C {sg13g2_pr/rppd.sym} 180 -430 0 0 {name=RB
 w=1u
 l=4u
@@ -36,16 +36,16 @@ b=0
 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 -230 0 0 {name=MB1
 l=14u
-w=8u
+w=14u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p
-ad=2.72p
-ps=16.7u
-pd=16.7u}
+as=4.76p
+ad=4.76p
+ps=28.68u
+pd=28.68u}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 -670 0 0 {name=MB2
 l=1u
 w=10u
@@ -60,16 +60,16 @@ ps=20.7u
 pd=20.7u}
 C {sg13g2_pr/sg13_hv_nmos.sym} 920 -230 0 0 {name=MB3
 l=14u
-w=4u
+w=7u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p
-ad=1.36p
-ps=8.68u
-pd=8.68u}
+as=2.38p
+ad=2.38p
+ps=14.68u
+pd=14.68u}
 C {sg13g2_pr/sg13_hv_pmos.sym} 920 -670 0 0 {name=MB4
 l=8u
 w=10u
@@ -84,16 +84,16 @@ ps=20.7u
 pd=20.7u}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1340 -230 0 0 {name=MB5
 l=14u
-w=4u
+w=7u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p
-ad=1.36p
-ps=8.68u
-pd=8.68u}
+as=2.38p
+ad=2.38p
+ps=14.68u
+pd=14.68u}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1340 -670 0 0 {name=MB6
 l=4u
 w=2.0u
@@ -119,17 +119,17 @@ ad=1.7p
 ps=10.7u
 pd=10.7u}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1760 -230 0 0 {name=MB8
-l=6.3u
-w=1u
+l=5u
+w=2u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p
-ad=0.34p
-ps=2.68u
-pd=2.68u}
+as=0.68p
+ad=0.68p
+ps=4.68u
+pd=4.68u}
 C {sg13g2_pr/sg13_hv_pmos.sym} -400 -670 0 0 {name=MI1
 l=0.6u
 w=2u
@@ -242,8 +242,6 @@ N 530 -200 940 -200 {lab=AVSS}
 N 940 -200 950 -200 {lab=AVSS}
 N 950 -200 1360 -200 {lab=AVSS}
 N 1360 -200 1370 -200 {lab=AVSS}
-N 1370 -200 1780 -200 {lab=AVSS}
-N 1780 -200 1790 -200 {lab=AVSS}
 N 1790 -200 2000 -200 {lab=AVSS}
 N 2000 -200 2010 -200 {lab=AVSS}
 N -380 -670 -370 -670 {lab=AVDD}
@@ -341,12 +339,12 @@ C {lab_pin.sym} 1960 -230 0 0 {name=l14 sig_type=std_logic lab=PD}
 C {lab_wire.sym} 1780 -450 0 0 {name=l15 sig_type=std_logic lab=VBNC}
 T {pd inverter, l 0.6 um
 for 3.6 v on the gates} -360 -560 0 0 0.2 0.2 {}
-T {iref diode, 10 ua,
-l 14 um as the sinks} 40 -340 0 0 0.2 0.2 {}
+T {iref diode, 10 ua, 1.43 ua/um
+as the sinks, l 14 um} 40 -340 0 0 0.2 0.2 {}
 T {vbn feed 1.1 kohm, carries
 iref into the clamp in pd} 200 -530 0 0 0.2 0.2 {}
 T {pd clamp, l 0.6 um for 3.6 v on the gate} 760 -720 0 0 0.2 0.2 {}
-T {vbp diode to m0 1:25,
+T {vbp diode to m0 1:31,
 m13 1:55, me0a me0b 1:10} 540 -540 0 0 0.2 0.2 {}
 T {vbp mirror, 1:2 from mb0,
 21 ua} 540 -360 0 0 0.2 0.2 {}
@@ -363,6 +361,22 @@ T {vbpc mirror, 1:1 from mb0,
 T {pd clamp, l 0.6 um for 3.6 v on the gate} 2020 -175 0 0 0.2 0.2 {}
 T {vbnc source, half of mb2,
 10.5 ua} 1800 -540 0 0 0.2 0.2 {}
-T {vbnc diode, l 6.3 um,
-folding nodes at 0.75 v} 1800 -360 0 0 0.2 0.2 {}
+T {vbnc diode 2/5 um over its foot,
+folding nodes at 0.64 v at tt} 1800 -360 0 0 0.2 0.2 {}
 T {pd clamp, l 0.6 um for 3.6 v on the gate} 280 -175 0 0 0.2 0.2 {}
+N 1370 -200 1370 -180 {lab=AVSS}
+N 1370 -180 1790 -180 {lab=AVSS}
+N 1790 -180 1790 -200 {lab=AVSS}
+C {lab_pin.sym} 1780 -200 0 1 {name=lsb8 sig_type=std_logic lab=SB8}
+C {sg13g2_pr/rppd.sym} 1900 -100 0 0 {name=RB8
+w=1u
+l=45u
+model=rppd
+body=AVSS
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1900 -130 0 1 {name=lrb8p sig_type=std_logic lab=SB8}
+C {lab_pin.sym} 1900 -70 0 1 {name=lrb8m sig_type=std_logic lab=AVSS}
+T {vbnc foot 11.7 kohm, a flat share of vbnc,
+so the folding nodes rise with the sinks' vdsat alone} 1940 -120 0 0 0.2 0.2 {}

@@ -9,6 +9,7 @@ C {ipin.sym} -1080 -540 0 0 {name=p2 lab=VSN}
 C {ipin.sym} 260 -550 0 1 {name=p3 lab=VOCM}
 C {opin.sym} -1080 -330 0 1 {name=p4 lab=VCMC}
 C {ipin.sym} -280 -670 0 0 {name=p5 lab=VBP}
+C {ipin.sym} -1080 -280 0 0 {name=p9 lab=VBNC}
 C {ipin.sym} -460 -230 0 0 {name=p6 lab=PD}
 C {iopin.sym} -1080 -700 0 1 {name=p7 lab=AVDD}
 C {iopin.sym} -1080 -200 0 1 {name=p8 lab=AVSS}
@@ -66,7 +67,7 @@ ps=152u
 pd=102u}
 C {sg13g2_pr/rppd.sym} 0 -610 3 0 {name=RD
 w=1u
-l=7u
+l=13u
 model=rppd
 body=AVSS
 spiceprefix=X
@@ -98,28 +99,28 @@ ps=254u
 pd=203u}
 C {sg13g2_pr/sg13_hv_nmos.sym} -140 -230 0 0 {name=ME3
 l=14u
-w=80.4u
-ng=2
+w=122.4u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=27.3p
-ad=15.3p
-ps=162u
-pd=81.2u}
+as=32.44p
+ad=23.26p
+ps=185.7u
+pd=123.9u}
 C {sg13g2_pr/sg13_hv_nmos.sym} 140 -230 0 1 {name=ME4
 l=14u
-w=80.4u
-ng=2
+w=122.4u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=27.3p
-ad=15.3p
-ps=162u
-pd=81.2u}
+as=32.44p
+ad=23.26p
+ps=185.7u
+pd=123.9u}
 C {sg13g2_pr/sg13_hv_nmos.sym} -320 -230 0 0 {name=MEC
 l=0.6u
 w=2u
@@ -179,10 +180,8 @@ N 110 -550 110 -580 {lab=CTB}
 N 160 -550 260 -550 {lab=VOCM}
 N -120 -520 -120 -330 {lab=VCMC}
 N -120 -330 -120 -290 {lab=VCMC}
-N -120 -290 -120 -260 {lab=VCMC}
 N 120 -520 120 -420 {lab=DR}
 N 120 -420 120 -290 {lab=DR}
-N 120 -290 120 -260 {lab=DR}
 N -120 -230 -110 -230 {lab=AVSS}
 N -110 -230 -110 -200 {lab=AVSS}
 N -160 -230 -160 -290 {lab=VCMC}
@@ -205,8 +204,95 @@ C {lab_wire.sym} 120 -420 0 0 {name=l5 sig_type=std_logic lab=DR}
 T {sense resistor 99 kohm, light on the 5 kohm load} -1020 -650 0 0 0.2 0.2 {}
 T {sense cap 1.35 pf, zero at 1.2 mhz with rs} -1020 -620 0 0 0.2 0.2 {}
 T {error tail, 2 x 200 ua at gm/id 5.2} 250 -700 0 0 0.2 0.2 {}
-T {degeneration, lowers the cm loop gain,
-no dc current} 250 -640 0 0 0.2 0.2 {}
+T {degeneration, sets the cm loop gain
+for its margin, no dc current} 250 -640 0 0 0.2 0.2 {}
 T {error pair, gm/id 7 at 200 ua} 170 -500 0 0 0.2 0.2 {}
-T {diode load, 1:2.8 to the vcmc sinks} 170 -190 0 0 0.2 0.2 {}
+T {diode load, 1:1.62 to the vcmc sinks,
+sized for the error tail's 203 ua} 170 -190 0 0 0.2 0.2 {}
 T {pd clamp, l 0.6 um for 3.6 v on the gate} -420 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -600 -100 0 0 {name=ME5
+l=1u
+w=210u
+ng=14
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=44.4p
+ad=39.9p
+ps=245.9u
+pd=215.3u}
+C {lab_pin.sym} -580 -130 0 1 {name=lME5d sig_type=std_logic lab=VCMC}
+C {lab_pin.sym} -620 -100 0 0 {name=lME5g sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} -580 -70 0 1 {name=lME5s sig_type=std_logic lab=DA}
+C {lab_pin.sym} -580 -100 0 1 {name=lME5b sig_type=std_logic lab=AVSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -100 0 1 {name=ME6
+l=1u
+w=210u
+ng=14
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=44.4p
+ad=39.9p
+ps=245.9u
+pd=215.3u}
+C {lab_pin.sym} 580 -130 0 0 {name=lME6d sig_type=std_logic lab=DR}
+C {lab_pin.sym} 620 -100 0 1 {name=lME6g sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 580 -70 0 0 {name=lME6s sig_type=std_logic lab=DB}
+C {lab_pin.sym} 580 -100 0 0 {name=lME6b sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} -120 -260 0 1 {name=lda sig_type=std_logic lab=DA}
+C {lab_pin.sym} 120 -260 0 0 {name=ldb sig_type=std_logic lab=DB}
+T {diode cascode, the sinks' current density,
+holds the diode at the folding node's vds} -700 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -100 0 0 {name=MED
+l=0.6u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p
+ad=0.68p
+ps=4.68u
+pd=4.68u}
+C {lab_pin.sym} 920 -130 0 1 {name=lMEDd sig_type=std_logic lab=DR}
+C {lab_pin.sym} 880 -100 0 0 {name=lMEDg sig_type=std_logic lab=PD}
+C {lab_pin.sym} 920 -70 0 1 {name=lMEDs sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 920 -100 0 1 {name=lMEDb sig_type=std_logic lab=AVSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} -900 -100 0 0 {name=MEA
+l=0.6u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p
+ad=0.68p
+ps=4.68u
+pd=4.68u}
+C {lab_pin.sym} -880 -130 0 1 {name=lMEAd sig_type=std_logic lab=DA}
+C {lab_pin.sym} -920 -100 0 0 {name=lMEAg sig_type=std_logic lab=PD}
+C {lab_pin.sym} -880 -70 0 1 {name=lMEAs sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} -880 -100 0 1 {name=lMEAb sig_type=std_logic lab=AVSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -100 0 0 {name=MEB
+l=0.6u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p
+ad=0.68p
+ps=4.68u
+pd=4.68u}
+C {lab_pin.sym} 1220 -130 0 1 {name=lMEBd sig_type=std_logic lab=DB}
+C {lab_pin.sym} 1180 -100 0 0 {name=lMEBg sig_type=std_logic lab=PD}
+C {lab_pin.sym} 1220 -70 0 1 {name=lMEBs sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 1220 -100 0 1 {name=lMEBb sig_type=std_logic lab=AVSS}
+T {pd clamps, l 0.6 um, no node of the
+error amplifier floats in power-down} 860 -20 0 0 0.2 0.2 {}

@@ -56,76 +56,76 @@ ps=6146.2u
 pd=6045.6u}
 C {sg13g2_pr/sg13_hv_nmos.sym} -540 -230 0 1 {name=M3A
 l=14u
-w=132u
-ng=4
+w=198u
+ng=6
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=34.98p
-ad=25.08p
-ps=200.12u
-pd=133.52u}
+as=47.52p
+ad=37.62p
+ps=266.9u
+pd=200.3u}
 C {sg13g2_pr/sg13_hv_nmos.sym} -940 -230 0 1 {name=M3B
 l=14u
-w=33u
-ng=1
+w=60u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=11.22p
-ad=11.22p
-ps=66.68u
-pd=66.68u}
+as=20.4p
+ad=11.4p
+ps=121.4u
+pd=60.76u}
 C {sg13g2_pr/sg13_hv_nmos.sym} 540 -230 0 0 {name=M4A
 l=14u
-w=132u
-ng=4
+w=198u
+ng=6
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=34.98p
-ad=25.08p
-ps=200.12u
-pd=133.52u}
+as=47.52p
+ad=37.62p
+ps=266.9u
+pd=200.3u}
 C {sg13g2_pr/sg13_hv_nmos.sym} 940 -230 0 0 {name=M4B
 l=14u
-w=33u
-ng=1
+w=60u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=11.22p
-ad=11.22p
-ps=66.68u
-pd=66.68u}
+as=20.4p
+ad=11.4p
+ps=121.4u
+pd=60.76u}
 C {sg13g2_pr/sg13_hv_nmos.sym} -540 -370 0 1 {name=M5
 l=1u
-w=40u
-ng=4
+w=120u
+ng=12
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=10.6p
-ad=7.6p
-ps=62.1u
-pd=41.5u}
+as=25.8p
+ad=22.8p
+ps=145.2u
+pd=124.6u}
 C {sg13g2_pr/sg13_hv_nmos.sym} 540 -370 0 0 {name=M6
 l=1u
-w=40u
-ng=4
+w=120u
+ng=12
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=10.6p
-ad=7.6p
-ps=62.1u
-pd=41.5u}
+as=25.8p
+ad=22.8p
+ps=145.2u
+pd=124.6u}
 C {sg13g2_pr/sg13_hv_pmos.sym} -540 -550 0 1 {name=M7
 l=1u
 w=50u
@@ -176,28 +176,28 @@ ps=152u
 pd=102u}
 C {sg13g2_pr/sg13_hv_nmos.sym} -1640 -230 0 1 {name=M11
 l=0.6u
-w=16u
-ng=8
+w=40u
+ng=20
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.64p
-ad=3.04p
-ps=23.64u
-pd=19.04u}
+as=8.2p
+ad=7.6p
+ps=52.2u
+pd=47.6u}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1640 -230 0 0 {name=M12
 l=0.6u
-w=16u
-ng=8
+w=40u
+ng=20
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.64p
-ad=3.04p
-ps=23.64u
-pd=19.04u}
+as=8.2p
+ad=7.6p
+ps=52.2u
+pd=47.6u}
 C {sg13g2_pr/sg13_hv_pmos.sym} -1640 -670 0 1 {name=M13
 l=1u
 w=550u
@@ -504,20 +504,21 @@ T {wire load estimate} -775 -385 0 1 0.2 0.2 {}
 T {wire load estimate} -1775 -350 0 1 0.2 0.2 {}
 T {input pair, 4800 um2 for flicker, l 0.8 um for gm1,
 not 0.6 um, which doubles the offset} 150 -470 0 0 0.2 0.2 {}
-T {sink, 0.8 v overdrive and l 14 um
-for flicker, gm3/gm1 0.2} 650 -250 0 0 0.2 0.2 {}
-T {sink share on vbn, 20 %, 86 ua} 1050 -250 0 0 0.2 0.2 {}
-T {nmos cascode, gm/id 8.2, 0.19 v above vdsat} 660 -335 0 0 0.2 0.2 {}
+T {sink, l 14 um for flicker, wide for
+0.51 v vdsat, gm3/gm1 0.20 with m3b} 650 -250 0 0 0.2 0.2 {}
+T {sink share on vbn, 21 %, 88 ua} 1050 -250 0 0 0.2 0.2 {}
+T {nmos cascode, gm/id 12.6, 0.16 v vdsat
+leaves room under x for the wide driver} 660 -335 0 0 0.2 0.2 {}
 T {pmos cascode, gm/id 5.2} 650 -570 0 0 0.2 0.2 {}
-T {top source, l 8 um, gm9/gm1 0.06} 650 -690 0 0 0.2 0.2 {}
-T {miller cap 11.1 pf, 24 db of loop gain
+T {top source, l 8 um, gm9/gm1 0.04} 650 -690 0 0 0.2 0.2 {}
+T {miller cap 11.1 pf, 25.5 db of loop gain
 at 1 mhz at ss_hot} 980 -430 0 0 0.2 0.2 {}
 T {nulling resistor about 1.8 kohm, zero under
 the output pole, tuned on the extracted core} 1215 -500 0 0 0.2 0.2 {}
 T {output source, 1.13 ma
 at gm/id 5.2} 1750 -690 0 0 0.2 0.2 {}
-T {output driver, narrow for vgs near 1.4 v,
-room for m5 m6 over the swing at ff hot} 1750 -250 0 0 0.2 0.2 {}
+T {output driver, 40 um for a small gate swing,
+hd3 at 1 mhz, m5 m6 still in saturation at ff hot} 1750 -250 0 0 0.2 0.2 {}
 T {pd clamp, l 0.6 um
 for 3.6 v on the gate} 1410 -690 0 0 0.2 0.2 {}
 T {pd clamp, l 0.6 um
@@ -525,3 +526,52 @@ for 3.6 v on the gate} 1410 -250 0 0 0.2 0.2 {}
 T {wire load estimate} 315 -245 0 0 0.2 0.2 {}
 T {wire load estimate} 775 -385 0 0 0.2 0.2 {}
 T {wire load estimate} 1775 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -50 0 0 {name=MC5
+l=0.6u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p
+ad=0.68p
+ps=4.68u
+pd=4.68u}
+C {lab_pin.sym} 20 -80 0 1 {name=lMC5d sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} -20 -50 0 0 {name=lMC5g sig_type=std_logic lab=PD}
+C {lab_pin.sym} 20 -20 0 1 {name=lMC5s sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 20 -50 0 1 {name=lMC5b sig_type=std_logic lab=AVSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 -50 0 0 {name=MC6
+l=0.6u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p
+ad=0.68p
+ps=4.68u
+pd=4.68u}
+C {lab_pin.sym} -280 -80 0 1 {name=lMC6d sig_type=std_logic lab=F1}
+C {lab_pin.sym} -320 -50 0 0 {name=lMC6g sig_type=std_logic lab=PD}
+C {lab_pin.sym} -280 -20 0 1 {name=lMC6s sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} -280 -50 0 1 {name=lMC6b sig_type=std_logic lab=AVSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -50 0 0 {name=MC7
+l=0.6u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p
+ad=0.68p
+ps=4.68u
+pd=4.68u}
+C {lab_pin.sym} 320 -80 0 1 {name=lMC7d sig_type=std_logic lab=F2}
+C {lab_pin.sym} 280 -50 0 0 {name=lMC7g sig_type=std_logic lab=PD}
+C {lab_pin.sym} 320 -20 0 1 {name=lMC7s sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 320 -50 0 1 {name=lMC7b sig_type=std_logic lab=AVSS}
+T {pd clamps to avss, l 0.6 um, keep tail and the folding nodes off leakage} -320 0 0 0 0.2 0.2 {}

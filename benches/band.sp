@@ -1,0 +1,46 @@
+gopeli band
+.include $ROOT/spice/gopeli.spice
+
+.param vicm=1.5 vsig=0.2625 fsig=200k
+
+* supplies and bias
+VDD avdd 0 {vdd}
+VOC vocm 0 {vocm}
+IREF avdd iref {iref}
+VPD pd 0 0
+
+* antiphase source, 0.5 V peak at the pins
+VSP sp 0 sin({vicm} {vsig} {fsig})
+VSN sn 0 sin({vicm} {-vsig} {fsig})
+RSP sp inp 50
+RSN sn inn 50
+
+* load
+RL outp outn 10k
+CLP outp 0 10p
+CLN outn 0 10p
+
+xdut inp inn outp outn vocm iref pd avdd 0 gopeli
+
+.option reltol=1e-4
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* 200 khz, two periods to settle and four analysed
+save v(outp) v(outn)
+tran 5n 30u 0 5n
+linearize v(outp) v(outn)
+wrdata band_200k.txt v(outp) v(outn)
+
+* 1 mhz, eight periods to settle and four analysed
+alterparam fsig=1meg
+reset
+save v(outp) v(outn)
+tran 2n 12u 0 2n
+linearize v(outp) v(outn)
+wrdata band_1m.txt v(outp) v(outn)
+.endc
+.end

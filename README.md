@@ -112,9 +112,14 @@ applies.
     make release          # signoff run --release on each configuration
     make crossings        # the crossings outside CI, written to doc/crossings.rst
     make model-compare    # the model against transistor THD, written to doc/model_compare.rst
-    make stress           # the device stress listing at ff_cold, written to doc/stress.rst
+    make stress           # the device stress listing at ff_cold, -40 C and 105 C, written to doc/stress.rst
+    make oppoints         # every device's operating point at tt, ss_hot and ff_cold, in doc/operating_points.rst
     make plots            # the datasheet's curves in doc/images, after make model-compare
     make characteristics  # the datasheet's table, from the values of the last signoff runs
+
+`make sim` and `make test` first install the Python packages of requirements.txt with `python3 -m pip
+install --quiet -r requirements.txt` (`make requirements`, repeated only when the file changes), and build
+the netlists and the core's layout that the benches simulate.
 
 `make netlists` builds the leaf netlists from the schematics in xschem/ into build/netlists, and the core's
 netlist for LVS without the estimated wire loads. `make layout` writes build/gds/gopeli_core.gds from
@@ -123,7 +128,8 @@ layout/rules.py, and `make picture` redraws doc/images/gopeli_core_layout.png fr
 benches/headroom.sp and benches/stress.sp are typed out from the netlists by `python3 -m gopeli.headroom
 deck` and `python3 -m gopeli.stress deck`, and sign-off compares the committed decks with freshly built
 ones. doc/characteristics.rst is typed out by `python3 -m gopeli.datasheet`, doc/model_compare.rst by
-`python3 -m gopeli.model record` and doc/stress.rst by `python3 -m gopeli.stress table`. `signoff extract signoff/gopeli_core.toml
+`python3 -m gopeli.model record`, doc/stress.rst by `python3 -m gopeli.stress table` and
+doc/operating_points.rst by `python3 -m gopeli.oppoint table`. `signoff extract signoff/gopeli_core.toml
 gopeli_core` runs LVS on the core in seconds while drawing.
 
 ## Tools
