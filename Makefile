@@ -88,7 +88,7 @@ crossings: netlists
 # curves of the datasheet, committed; the thd plot reads the model-compare runs
 plots: netlists layout
 	@for corner in $(PLOT_CORNERS); do for bench in ac stb step model; do \
-		signoff sim signoff/gopeli.toml $$bench --corner $$corner --out build/plots/$${bench}_$$corner || exit 1; \
+		signoff sim signoff/gopeli.toml $$bench --corner $$corner --samples 0 --out build/plots/$${bench}_$$corner || exit 1; \
 	done; done
 	python3 -m gopeli.plot_loop --ac $(PLOT_CORNERS:%=build/plots/ac_%) --stb $(PLOT_CORNERS:%=build/plots/stb_%) --out-dir doc/images
 	python3 -m gopeli.plot_step $(PLOT_CORNERS:%=build/plots/step_%) --out doc/images/step_response.png

@@ -21,9 +21,12 @@ CLP outp 0 10p
 CLN outn 0 10p
 
 xdut inp inn outp outn vocm iref pd avdd 0 gopeli
+.include $ROOT/benches/start.inc
 
 .control
 set num_threads=1
+* the fallback operating point in 10 ns steps, since 100 ns ones can stop on the extracted core
+optran 1 1 1 10n 10u 0
 
 * reject a latched operating point
 op

@@ -22,9 +22,12 @@ CLP outp 0 10p
 CLN outn 0 10p
 
 xdut inp inn outp outn vocm iref pd avdd 0 gopeli
+.include $ROOT/benches/start.inc
 
 .control
 set num_threads=1
+* the fallback operating point in 10 ns steps, since 100 ns ones can stop on the extracted core
+optran 1 1 1 10n 10u 0
 save i(vdd) v(iref) v(outp) v(outn) v(vocm)
 * from the converged power-down state a 50 ns step limit ended the run in "timestep too small" after pd
 * release at ff_cold

@@ -32,6 +32,8 @@ CLN outn 0 10p
 
 .control
 set num_threads=1
+* the fallback operating point in 10 ns steps, since 100 ns ones can stop on the extracted core
+optran 1 1 1 10n 10u 0
 
 * reject a latched operating point
 op

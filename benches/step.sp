@@ -27,6 +27,7 @@ CLP outp 0 10p
 CLN outn 0 10p
 
 xdut inp inn outp outn vocm iref pd avdd 0 gopeli
+.include $ROOT/benches/start.inc
 
 * The 0.24 mV band is only about twice reltol times the 1 V output, so the tolerance limits the
 * settling time more than the 1 ns step does. At tt a run with reltol=1e-5 moved settle_ns by 0.4 ns
@@ -35,6 +36,8 @@ xdut inp inn outp outn vocm iref pd avdd 0 gopeli
 
 .control
 set num_threads=1
+* the fallback operating point in 10 ns steps, since 100 ns ones can stop on the extracted core
+optran 1 1 1 10n 10u 0
 save v(inp) v(inn) v(outp) v(outn)
 
 * start-up before tsave is not stored

@@ -3,15 +3,16 @@ Gopeli ADC driver
 
 Gopeli is a fully differential driver for the 12-bit SAR converter of a general-purpose microcontroller,
 built on IHP SG13G2 with sg13_hv MOS only. It has a fixed gain of 2, delivers 2 Vppd into 5 pF and
-10 kOhm across its outputs, and keeps at least 91.6 dB of dynamic range from 1 kHz to 1 MHz (model).
-It runs from a single supply of 3.0 V to 3.6 V over -40 C to 105 C and draws 3.57 mA at tt (extracted).
-Both figures come from the table of electrical characteristics below.
+10 kOhm across its outputs, and keeps at least 91.5 dB of dynamic range from 1 kHz to 1 MHz (model).
+Its THD at 2 Vppd is at most -87.4 dBc at 200 kHz and -78.0 dBc at 1 MHz (extracted). It runs from a
+single supply of 3.0 V to 3.6 V over -40 C to 105 C and draws 3.55 mA at tt (extracted). These figures
+come from the table of electrical characteristics below.
 
 A two-stage Miller OTA with a folded-cascode first stage and a PMOS input pair closes the gain through
 an rppd network of 1 kOhm input and 2 kOhm feedback resistors per side, with a MIM capacitor across each
 feedback resistor. Continuous-time common-mode feedback holds the output common mode at the VOCM pin. A
 wide-swing cascode bias generator, fed by a 10 uA reference, sets every current. The OTA and its
-common-mode feedback are drawn as one core of 54,901 um2, gopeli_core.
+common-mode feedback are drawn as one core of 68,860 um2, gopeli_core.
 
 Block diagram
 -------------
@@ -78,6 +79,8 @@ ratings below keep every device within 3.3 V except the listed exceptions.
      - AVSS to AVDD
    * - Differential input at 3.6 V
      - at most twice full scale (1.05 V peak at INP - INN)
+   * - Load capacitance from each output to AVSS
+     - 10 pF
    * - IREF
      - 10 uA into the pin
 
@@ -85,9 +88,9 @@ An input of three times full scale at 3.6 V clips the outputs and pulls the firs
 AVDD, which puts 3.6 V across the gate of M11/M12 and 3.42 V across M13/M14. The input limit above
 avoids that state.
 
-The stress listing (doc/stress.rst, ``make stress``) runs the whole driver at ff_cold, 3.6 V and -40 C,
-with PD toggled and twice full scale at the input, on the schematic netlists. These devices exceed
-3.3 V, each for the reason given.
+The stress listing (doc/stress.rst, ``make stress``) runs the whole driver at ff_cold, 3.6 V, at -40 C
+and at 105 C, with PD toggled, twice full scale at the input and a settled power-down operating point,
+on the schematic netlists. These devices exceed 3.3 V, each for the reason given.
 
 .. list-table::
    :header-rows: 1
@@ -100,10 +103,14 @@ with PD toggled and twice full scale at the input, on the schematic netlists. Th
      - every state
      - 3.60 V VGS, VGD
      - PD is a CMOS level on AVDD, so the inverter's gates swing across the whole supply
-   * - MK1 to MK5, MC1 to MC4, MEC (clamps)
+   * - MK1 to MK5, MC1 to MC7, MEA to MED (clamps)
      - power-down
      - 3.60 V VGS, VGD
      - switched on by PD or PDB across the supply
+   * - M0 (tail source)
+     - power-down
+     - 3.60 V VDS, VGD
+     - between AVDD and TAIL, which its clamp holds at AVSS
    * - M7, M8 (PMOS cascodes)
      - power-down
      - 3.60 V VDS, VGD
@@ -124,7 +131,16 @@ with PD toggled and twice full scale at the input, on the schematic netlists. Th
      - PD transition
      - 3.71 V VGD
      - T1/T2 overshoot AVDD by about 0.1 V as PD is asserted
-   * - MK1 to MK5, MC1, MC2, MEC, MB1, MB3
+   * - MC5 to MC7, M0 (tail and folding-node clamps, tail source)
+     - PD transition
+     - 3.6 V
+     - TAIL, F1 and F2 rise near AVDD for about 0.3 us after release, and F1/F2 dip about 0.14 V below
+       AVSS as PD is asserted
+   * - M13, M14 (output sources)
+     - PD transition
+     - 3.40 V VDS
+     - the outputs dip toward AVSS for about 20 ns while the first stage starts after release
+   * - MK1 to MK5, MC1, MC2, MEA to MED, MB1, MB3
      - PD transition
      - 3.60 V
      - as in power-down, while the clamps switch
@@ -203,6 +219,16 @@ row gives its worst sample at tt and the median as typical. The corners are tt (
 (3.0 V, -40 C, slow resistors and capacitors), ss_hot (3.0 V, 105 C, slow passives) and ff_cold (3.6 V,
 -40 C, fast passives). Offset and the sampled THD rows are taken at tt from fixed-seed mismatch runs.
 
+Every testbench loads the driver with 10 kOhm across the outputs and 10 pF from each output to AVSS. The
+specification's 5 pF across the outputs is the same differential load, and the 10 pF to AVSS also loads
+the common-mode loop, more heavily than a capacitor across the outputs would.
+
+The input offset sigma is 0.17 mV on the extracted core (30 seeds at tt). The schematic gives 0.77 mV
+with the same seeds (``signoff sim`` of the offset bench with 30 samples on the schematic netlists), and
+that is the conservative figure for a design. The kit's mismatch model draws a width and a length offset
+per device that does not scale with the gate area. The schematic's pair is one device of 120 fingers and
+takes one such draw, while the extraction splits it into 120 devices whose draws average.
+
 The source column gives where each figure comes from. Extracted means the whole driver in ngspice with
 gopeli_core as its layout extraction and the bias and gain cells as schematics with estimated wire
 loads. Schematic means all four cells as schematics with estimated wire loads, used where a bench
@@ -222,9 +248,13 @@ are schematics, while each run's netlist holds gopeli_core as extracted by Magic
 Distortion against frequency
 ----------------------------
 
-THD rises with frequency because the loop gain falls. The figures below are at 2 Vppd. The transistor
-figures come from ``make model-compare`` (doc/model_compare.rst) on the extracted core, and the model
-figures from the same runs.
+At 2 Vppd the third harmonic of the output stage sets THD at every frequency. M11/M12 need a distorted
+gate voltage for the load current that they carry, the first stage drives that harmonic through the
+Miller capacitor, and the loop suppresses it less as the frequency rises. Rows thd_200k and thd_1m
+(bench band, extracted) hold THD at most -87.4 dBc at 200 kHz and -78.0 dBc at 1 MHz over the four
+corners, both at ss_hot. A 12-bit converter's SNR is 74 dB, so the driver stays under the converter's
+quantization noise up to 1 MHz at full scale. The figures below come from ``make model-compare``
+(doc/model_compare.rst) on the extracted core, and the model figures from the same runs.
 
 .. list-table::
    :header-rows: 1
@@ -235,24 +265,24 @@ figures from the same runs.
      - tt, model
      - ss_hot, model
    * - 20 kHz
-     - -103.9 dBc
-     - -95.8 dBc
-     - -104.0 dBc
-     - -95.8 dBc
+     - -113.4 dBc
+     - -107.2 dBc
+     - -114.2 dBc
+     - -108.1 dBc
    * - 200 kHz
-     - -84.0 dBc
-     - -75.9 dBc
-     - -84.0 dBc
-     - -75.8 dBc
+     - -93.5 dBc
+     - -87.3 dBc
+     - -94.4 dBc
+     - -88.3 dBc
    * - 1 MHz
-     - -72.6 dBc
-     - -64.6 dBc
-     - -69.4 dBc
-     - -61.5 dBc
+     - -83.9 dBc
+     - -78.0 dBc
+     - -85.5 dBc
+     - -79.1 dBc
 
-HD3 sets THD at every frequency. With mismatch (ten fixed seeds at tt, the distortion bench) HD2 stays
-below -134 dBc at 20 kHz and below -105 dBc at 1 MHz. The model is pessimistic by about 3 dB at 1 MHz,
-as doc/design_notes.rst explains.
+HD3 falls by about 13 dB for every halving of the amplitude at 1 MHz (-91.9 dBc at half scale at ss_hot).
+With mismatch (ten fixed seeds at tt, the distortion bench) HD2 stays far below HD3. The model is up to
+1.7 dB optimistic at 200 kHz and 1 MHz, as doc/model_compare.rst shows.
 
 .. image:: images/thd.png
 
@@ -271,8 +301,8 @@ Frequency response and stability
 --------------------------------
 
 The closed-loop response and the loop gains come from the ac and stb benches at the four corners
-(``make plots``, extracted). The common-mode margin is least at ff_cold (55.0 degrees) and the
-differential margin at ss_cold (66.6 degrees).
+(``make plots``, extracted). Both margins are least at ff_cold, 58.5 degrees in the common-mode loop and
+71.9 degrees in the differential loop, and the loop gain at 1 MHz is at least 25.4 dB (ss_hot).
 
 .. image:: images/closed_loop.png
 
@@ -281,30 +311,38 @@ differential margin at ss_cold (66.6 degrees).
 Step response
 -------------
 
-A full-scale step slews at 9.2 V/us to 11.7 V/us in both directions, since each direction moves one
+A full-scale step slews at 11.0 V/us to 13.5 V/us in both directions, since each direction moves one
 output up and the other down. While it slews, the first stage sources 100 uA but sinks about 255 uA, so
-the output common mode moves by up to 244 mV (ff_cold) and returns within the settling time (rows
-slew_rise, slew_fall, cm_kick and settling, extracted). The curves come from ``make plots``, which runs
-the step bench at the four corners.
+the output common mode moves by up to 271 mV (ff_cold) and returns within the settling time of at most
+309 ns (rows slew_rise, slew_fall, cm_kick and settling, extracted). The curves come from ``make plots``,
+which runs the step bench at the four corners.
+
+A full-scale sine of 1 V peak differential needs a slew rate of 2 pi f times 1 V, so the output
+becomes slew-limited above the full-power bandwidth f = SR / (2 pi 1 V). With the slew rates of the step
+bench this is 1.74 MHz at ss_hot, 1.83 MHz at ss_cold, 1.93 MHz at tt and 2.15 MHz at ff_cold.
 
 .. image:: images/step_response.png
 
 Power-down
 ----------
 
-PD high clamps every bias line to its rail and stops the OTA and the common-mode feedback. The outputs
-then float on the feedback network, and the supply current is the 10 uA of IREF, which the VBN clamp
-takes to AVSS, so IREF rests at 17 mV to 27 mV (rows ipd and iref_pd, extracted). After PD is released,
-both outputs are within 1 mV of their final values in at most 2.35 us (ss_hot, row startup, extracted),
-which also covers a supply ramp and outputs preset to either rail.
+PD high clamps every bias line to its rail and stops the OTA and the common-mode feedback. The tail, the
+folding nodes and the inner nodes of the error amplifier are clamped to AVSS, so no node rests on
+leakage. The outputs then float on the feedback network, and the supply current is the 10 uA of IREF,
+which the VBN clamp takes to AVSS, so IREF rests at 17 mV to 27 mV (rows ipd and iref_pd, extracted, at
+most 10.004 uA at ss_hot, 105 C). After PD is released, both outputs are within 1 mV of their final
+values in at most 2.72 us (ss_hot, row startup, extracted), which also covers a supply ramp and outputs
+preset to either rail.
 
 Layout
 ------
 
-gopeli_core, the OTA with its common-mode feedback, is 54,901 um2 (``gopeli_core.area_um2`` of
+gopeli_core, the OTA with its common-mode feedback, is 68,860 um2 (``gopeli_core.area_um2`` of
 ``signoff run signoff/gopeli_core.toml``), with zero DRC errors and an LVS match. The input pair is a
-common centroid in two rows with dummies and its own well ring. The Miller capacitors sit over the NMOS
-rows. The bias generator and the gain network are not drawn yet.
+common centroid in two rows with dummies and its own well ring, and the folding sinks with the CMFB
+diodes lie in two crossed common-centroid rows. The Miller capacitors sit over the NMOS rows. Every
+route above 0.2 mA is sized for twice its peak current against the kit's current-density table. The
+bias generator and the gain network are not drawn yet.
 
 .. image:: images/gopeli_core_layout.png
 
@@ -316,6 +354,8 @@ capacitor across the converter's inputs, so that the kickback charge of each sam
 capacitor rather than from the driver. The driver is stable with 10 pF from each output to AVSS and
 10 kOhm across the outputs, and the filter's capacitance counts toward that load. Set VOCM to the
 converter's input common mode, 1.5 V for a 3.0 V reference.
+The testbenches load each output with 10 pF to AVSS, and a larger filter capacitance needs its own
+check of the margins.
 
 A 12-bit conversion needs the output within 0.5 LSB (0.24 mV for 2 Vppd) at the end of acquisition.
 The driver settles a full-scale step to that band in at most 350 ns. The external filter adds its own
@@ -324,5 +364,5 @@ dynamic range of at least 88 dB keeps its noise 14 dB under the converter's quan
 74 dB.
 
 Keep the source common mode between 1.0 V and 1.8 V. Outside that range the output stage runs out of
-sourcing current or the input pair out of headroom. Release PD at least 2.35 us before the first
+sourcing current or the input pair out of headroom. Release PD at least 2.72 us before the first
 conversion.

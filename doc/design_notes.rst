@@ -76,12 +76,20 @@ from 77 to 74 degrees.
 Operating point at ss_cold
 --------------------------
 
-At ss_cold the operating point of the function, iq and headroom benches converges only through ngspice's
-transient fallback once the explicit junction areas are in the netlists. The same netlists without them,
+At ss_cold the operating point of the function, iq and headroom benches converged only through ngspice's
+transient fallback once the explicit junction areas were in the netlists. The same netlists without them,
 or with a looser reltol, converge by gmin stepping. A wrong state cannot pass unseen: the headroom bench
 quits when the output common mode is more than 20 mV from VOCM, the iq bench when it is more than 100 mV
 away, and the vocm row fails the function bench beyond 10 mV. A global reltol of 1e-4 made the failure
 worse, so only the thd bench sets it, for its distortion floor.
+
+The cause was nodes that float in power-down. TAIL, F1 and F2 had no DC path with PD high, and after the
+CMFB diodes got their cascodes, DR, DA and DB had none either (DR rested near 1.7 V on leakage at
+ff_cold). With PD-gated clamps on all six the operating points of function, iq, step and startup
+converge without the fallback at every corner, and the startup bench no longer needs its 1 Tohm shunts.
+The headroom bench at ss_cold still starts from a transient operating point, and its common-mode check
+above stays in place. The core's own bench (benches/core_gain.sp) gave NaN inside the rppd models at
+ss_hot and ff_cold, and takes node starting values scaled by the supply.
 
 Latch check of the startup bench
 --------------------------------
@@ -220,7 +228,9 @@ The kit's DRC allows at most 5625 um2 of MIM in one device (MIM.g), so each Cc i
 units of 86 x 43 um. The CMFB error pair ME1/ME2 has its bulks on the two tail halves CTA and CTB, so the
 halves cannot share a well. They are drawn in wells of their own, mirrored about the axis with a dummy at
 each end, instead of interdigitated. The tail M0 is split into two halves of five fingers beside the
-top sources, since the axis of the pair row holds no third device. The drawn core is 54,901 um2.
+top sources, since the axis of the pair row holds no third device. The first drawn core was 54,901 um2.
+After the rebalance the sinks and the CMFB diodes take two rows, and the core is 68,860 um2 (the section
+on current density below).
 
 Error and noise model
 ---------------------
@@ -234,17 +244,30 @@ gives Vw = 9.63 nV/rtHz and 91.6 dB of dynamic range, so the white floor and not
 dynamic range, as the plan expected. The three source common modes differ by under 0.05 dB, because the
 10 um rppd units add little flicker noise even at Vicm = 1.0 V.
 
-The THD law was compared with transistor transients at tt and ss_hot (``make model-compare``,
-doc/model_compare.rst). The model takes the output stage's HD3 from one 100 kHz transient and scales it
-with A^2 and with the inverse of the loop gain. It is within 0.1 dB at 20 kHz and 200 kHz at full scale,
-but 3.1 to 3.2 dB pessimistic at 1 MHz, and 5 to 6 dB pessimistic at 1 MHz with half or a quarter of
-full scale. The output-stage term is the one that does not fit: the transistors' HD3 rises by 11.4 dB
-from 200 kHz to 1 MHz where the inverse of the loop gain rises by 14 dB, and it falls by about 14 dB per
-halving of the amplitude where A^2 gives 12 dB. The input pair's term is about -86 dBc at 1 MHz and
-ss_hot, against the plan's -72 dBc, because the resized pair runs at 48.6 MHz of loaded GBW rather than
-26 MHz. It lies 20 dB or more under the output stage's term at every compared point, so the fit of its
-constant c over the runs lands on the strong-inversion bound of 32. The model therefore errs on the
-safe side above 200 kHz.
+The first THD law took the output stage's HD3 from one 100 kHz transient and scaled it with A^2 and with
+the inverse of the loop gain. Compared with transistor transients at tt and ss_hot (``make
+model-compare``) it was within 0.1 dB at 20 kHz and 200 kHz at full scale, but 3.1 to 3.2 dB pessimistic
+at 1 MHz, and 5 to 6 dB at 1 MHz with half or a quarter of full scale. The transistors' HD3 rose by
+11.4 dB from 200 kHz to 1 MHz where the inverse of the loop gain rises by 14 dB, and it fell by about
+14 dB per halving of the amplitude where A^2 gives 12 dB. The law missed the mechanism found at 1 MHz
+(Distortion at 1 MHz, below) and the input pair's own term, which is of opposite sign.
+
+The model now follows that mechanism. The output stage's term is the third harmonic x3 that M11/M12 need
+at their gates for the load current of the swing, pushed through Cc by the pair and suppressed by the
+loop at three times the signal frequency, x3 / Vout / ((1 + 1/A2) (1 + T)). The model takes M11's gate
+voltage against its drain current along its own 100 kHz transient of the whole driver at 1.1 times full
+scale and drives that curve with the load current of each frequency and amplitude. The pair's cubic
+(Vid / Veff)^2 / c on its error voltage is referred to the output through T / (1 + T) at three times the
+frequency, and the two terms add as phasors, nearly in antiphase at 1 MHz. The pair runs at gm/I of 16
+to 25, near weak inversion, and the fit of c over the runs lands between its bounds (15.2), so the model
+takes the weak-inversion bound of 12. The terms hold only while the devices at M11's gates keep 50 mV of
+saturation margin over the swing. Below that the first stage distorts on its own, as a trial with 48 um
+output devices and the released sinks showed (the model was 2 to 5 dB optimistic there), and
+the model then leaves its THD figures out and says why.
+
+On the rebalanced driver the model agrees with the transistors within 1.7 dB at 200 kHz and 1 MHz at
+full and half scale at tt and ss_hot, on the extracted core, and it is slightly optimistic at every
+point (doc/model_compare.rst, ``make model-compare``).
 
 Second harmonic with mismatch
 -----------------------------
@@ -273,11 +296,13 @@ settling figure includes the recovery from that excursion, and no device margin 
 Device stress
 -------------
 
-The stress bench runs the whole driver at ff_cold on the schematic netlists, with PD asserted and
-released through 10 ns edges and a 100 kHz sine at twice full scale. In normal operation only the PD
-inverter MI1/MI2 sees more than 3.3 V, with 3.60 V on its gate. In power-down the clamps MK1 to MK5,
-MC1 to MC4 and MEC take the whole supply on their gates, and M7/M8, MB1, MB3, MB5 and MB7 sit between
-lines clamped to opposite rails. M13/M14 reach 3.09 V from drain to source in normal operation.
+The stress bench runs the whole driver at ff_cold (3.6 V) on the schematic netlists, at -40 C and at
+105 C, with PD asserted and released through 10 ns edges and a 100 kHz sine at twice full scale, and it
+lists a settled power-down operating point as a fourth state. In normal operation only the PD inverter
+MI1/MI2 sees more than 3.3 V, with 3.60 V on its gate. In power-down the clamps MK1 to MK5, MC1 to MC7,
+MEC, MEA, MEB and MED take the whole supply on their gates, M7/M8, MB1, MB3, MB5 and MB7 sit between
+lines clamped to opposite rails, and M0 holds the supply from AVDD to TAIL, which its clamp holds at
+AVSS.
 
 The 5 us after each PD edge were first left out of the listing. A run with the waveforms written out
 showed that they hold stress above the supply itself: at release VBNC undershoots to -0.25 V and gives
@@ -285,6 +310,12 @@ MB7 3.85 V from drain to source for about 0.5 us, M7/M8 reach 3.73 V and MB5 3.6
 nodes and the tail rise to 3.56 V for about 0.4 us. At assertion T1/T2 overshoot AVDD by 0.1 V. These
 windows are now a third state of the listing, PD transition, and each device above 3.3 V there is a
 listed exception with its cause. The supply-crossing peaks last under 1 us for each PD edge.
+
+After the rebalance the listing found M14 at 3.40 V from drain to source in the PD transition at -40 C
+(3.34 V at 105 C). About 1.3 us after release the outputs dip toward AVSS for about 20 ns while the first
+stage starts, and with the overdrive sine on top OUTN reached 0.22 V. M13/M14 are listed for this
+window, and the listing reads no unlisted state at either temperature
+(``signoff run signoff/gopeli_schematic.toml``).
 
 An input of three times full scale clips the outputs at 3.6 V and pulls X1/X2 to AVDD. M11/M12 then
 see 3.60 V from gate to source, MC1/MC2 3.60 V from drain to source and M13/M14 3.42 V, in normal
@@ -301,6 +332,111 @@ smaller than the review's estimate for 2 um units, although it moves the flicker
 kept is the slip of one digit in the width alone, 1 um units at their 38.2 um length, which makes each
 resistor about ten times its value and lowers the dynamic range to 82.5 dB at ss_hot and 85.5 dB at
 ff_cold.
+
+Distortion at 1 MHz
+-------------------
+
+The released driver gave -64.7 dBc of HD3 at 1 MHz and 2 Vppd at ss_hot, and -72.8 dBc at tt, on the
+schematic netlists (bench band). M11/M12 carry 0.6 mA to 1.5 mA over a cycle at 1 MHz, so their gate
+voltage holds a third harmonic, and the first stage must drive it through Cc. The pair delivers that
+current from its own error voltage, which is why HD3 grows with frequency and falls with the gate swing
+that M11/M12 need. Widening M11/M12 from 16 um to 48 um alone, with every other size kept, took HD3 at
+1 MHz to -76.9 dBc at ss_hot and -84.9 dBc at tt, and raised the loop gain at 1 MHz from 24.5 dB to
+25.6 dB, because the higher output pole leaves Cc more of the crossover. These runs used a copy of the
+schematic netlists with only M11/M12 edited.
+
+The same change put M5/M6 120 mV into triode at ss_hot and 193 mV at ff, 3.0 V and 105 C, both at
+Vicm = 1.0 V. The gate of M11 sits 0.1 V to 0.15 V lower with three times the width, and with it the
+first-stage output X, while the folding node F below M5 rose by 0.22 V from ss_cold to ss_hot. VBNC came
+from a 1/6.3 um diode with about 1 V of overdrive, whose mobility term rises faster with temperature than
+the saturation voltage of the sinks. The stack below X must hold the sinks' saturation voltage, that of
+M5 and two margins, and at ff, 3.0 V and 105 C it had 79 mV for the two margins with 48 um outputs.
+
+Rebalance of the first stage
+----------------------------
+
+The stack was opened in three places. The sinks were widened at their 14 um length (M3A/M4A 132 um to
+198 um, M3B/M4B 33 um to 60 um), which lowers their saturation voltage from 0.61 V to 0.51 V at tt. Their
+flicker current stays where it was, because it scales with gm squared over the gate area, and their
+thermal share grows with the square root of the width. The noise at 10 kHz moved from 11.217 nV/rtHz to
+11.225 nV/rtHz at ss_hot with Vicm = 1.0 V on the schematic, so degeneration, which would also need
+matched resistors in the CMFB diodes and the bias cell, was not needed to free this room. M5/M6 went from
+40 um to 120 um at 1 um, which lowers their saturation voltage from 0.22 V to 0.16 V at tt. VBNC now comes
+from a 2/5 um diode over an rppd foot of 11.7 kOhm. The foot gives a temperature-flat part of VBNC, and the
+diode runs at about half the former overdrive, so the folding node rises from cold to hot about as fast as
+the sinks' saturation voltage. M11/M12 were set to 40 um, since 48 um left no margin at ff, 3.0 V and
+105 C once the stack was shared out.
+
+Failures met on the way:
+
+- Widening the sinks and their VBN share together left the output common mode 100 mV from VOCM at
+  ss_hot. M3B mirrors the IREF diode MB0, so a wider M3B took a larger share of the sink current, and the
+  error amplifier ran out of range. MB0 and its mirrors MB1, MB3 and MB5 were widened with the sinks
+  (4 um to 7 um, and 8 um to 14 um for MB1), so that the VBN share stays at 88 uA and the sinks and MB0
+  run at the same current density.
+- The VBNC diode alone (1/5 um) gave 206 mV of margin to the sinks at ss_hot and -71 mV to M5 at ff,
+  3.0 V and 105 C. A diode at M5's own length (1/1 um) over a 26 kOhm foot tracked M5 but put every sink
+  into triode by 47 mV to 110 mV, since the folding node then no longer followed the sinks' saturation
+  voltage. The 2/5 um diode over a 20 kOhm foot left M5 at -4 mV at ff, 3.0 V and 105 C with 122 mV on
+  the sinks, and the foot was cut to 11.7 kOhm to share the stack out.
+
+The least margin over the 2 Vppd swing is then 62.5 mV (ss_cold with bcs passives) and 66.9 mV at ff,
+3.0 V and 105 C, against the 50 mV row, and HD3 at 1 MHz is -79.0 dBc at ss_hot.
+
+Common-mode diode at the folding node's voltage
+-----------------------------------------------
+
+The CMFB diodes ME3/ME4 ran at 1.3 V to 1.55 V from drain to source, while the sinks they mirror into
+run at 0.55 V to 0.9 V, so the mirror ratio drifted and the error pair held an imbalance that RD turned
+into output common-mode error. Each diode now has an NMOS cascode (ME5/ME6 on VBNC) at the current
+density of M5/M6, so that its drain sits within 10 mV of the folding node at every corner.
+
+With the diode's drain in place the error still read 7.7 mV to 9.6 mV. The cause was the ratio itself:
+ME3 was sized for 200 uA while the error amplifier's tail halves ME0A/ME0B give 201 uA to 204 uA, and the
+degenerated pair turns each microampere of difference into about 1.4 mV at the outputs. ME3/ME4 are now
+122.4 um against 198 um of M3A, which balances the pair at the tail halves' current. The output
+common-mode error is then 0.2 mV to 3.4 mV over the four corners, and RD only sets the common-mode
+margin. RD went from 7 um to 13 um of rppd (about 3.4 kOhm), which gives 58.5 degrees at ff_cold on the
+schematic. With 7 um and 10 um it was 51.4 and 55.1 degrees.
+
+Margins on the extracted core after the rebalance
+-------------------------------------------------
+
+The first run of signoff/gopeli.toml on the redrawn core gave 40.1 degrees of differential margin at
+ss_cold and 58.3 degrees at ff_cold, against 72.4 and 80.0 degrees on the schematic, with the crossover
+at 97.5 MHz at ss_cold (73.8 MHz on the schematic). The loop gain held a shelf from about 10 MHz to
+40 MHz, where Cf lifts the feedback factor. The extracted pair has less gate capacitance than the
+schematic's, as found before, so Cf at 2.4 pF over-compensated the input pole, and the wider output
+devices had moved the output pole, and with it the crossover, further out. The zero of Rz, set for the
+16 um output devices, no longer sat at the output pole.
+
+The extracted netlist was then simulated with Rz, Cc, Cf and RD edited in place (the stb bench at ss_cold,
+ff_cold, tt and ss_hot):
+
+- Cf at 1.2 pF alone gave 56.9 and 58.6 degrees at ss_cold and ff_cold, and 1.0 pF of Cf with the
+  same Rz gave 50.6 and 49.5 degrees, so Cf alone cannot hold both cold corners.
+- Rz at 17 um made it worse (37.4 and 45.2 degrees), and Rz at 8 um to 11 um gave 65 to 80 degrees.
+- Rz at 10 um cost the common-mode loop 5 degrees at ff_cold (53.7 degrees with RD at 13 um), and RD
+  at 18 um gave it back (58.5 degrees).
+- Cc 12 % larger gave 57.5 and 59.9 degrees, and costs loop gain at 1 MHz and HD3.
+
+Rz is now 10 um of rppd (about 1.3 kOhm), Cf 1.63 pF (33 um square) and RD 18 um of rppd. The output
+common-mode error stays within 4.2 mV, since RD no longer carries an imbalance.
+
+Operating point of the extracted core
+-------------------------------------
+
+After the rebalance the operating point of several benches on the extracted core failed at ss_hot.
+Newton's iteration, dynamic and true gmin stepping and source stepping all failed, and the transient
+operating point that ngspice falls back to itself stopped on "timestep too small" in some runs (ac,
+noise and the model's noise deck at ss_hot). The rppd models reported voltages beyond their range on
+the way. The schematic netlist of the same circuit converges by dynamic gmin stepping. A gmin of
+1e-10, 1e-13 or 1e-15, more iterations, more gmin or source steps, trapezoidal integration, other pivot
+tolerances and 1 GOhm or 1 TOhm shunts on every node all still fell back to a transient operating point.
+Starting values for the bias lines, the first-stage outputs, the folding nodes, the tail and the top
+sources (benches/start.inc, the values of the ss_hot and ff_cold solutions taken by the supply) let
+true gmin stepping converge. Every bench of signoff/gopeli.toml that instantiates the driver, and the
+model's own decks, include them.
 
 Current density of the core's routes
 ------------------------------------
@@ -350,7 +486,7 @@ The figures below are measured on the GDS. The layout script writes beside it
 windows of via cuts, with the share of the route's current that passes each. layout/routes.py then
 measures on the GDS the width of the metal across each centre line and counts the cuts in each window,
 and gives the kit's limit and the resistance of each part from 88 to 103 mOhm a square of metal and
-9 to 20 Ohm a cut (tool-notes). A part that carries a share s of the current counts s times its
+9 to 20 Ohm a cut (the kit's extraction tables). A part that carries a share s of the current counts s times its
 resistance and 1/s times its limit, so parallel stubs and stripes count once. Via cuts are those that
 the route's whole current shares: an array that carries 40 % of it counts 2.5 times. The narrowest metal
 includes the device's stripes, which carry only their share. The resistance leaves out the devices'

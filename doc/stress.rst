@@ -20,14 +20,12 @@ state. The 5 us that follow each PD edge form the state PD transition, in which 
 first stage leave their clamps or return to them.
 
 At -40 C, AVDD was 3.60 V and the differential output peaked at 1.988 V in normal operation, where a
-linear driver reaches 2.000 V. Of the 196 device states, 2 in normal operation, 22 in power-down, 27 in
-PD transition and 22 in settled power-down exceed 3.3 V. One of them has no reason in the circuit's
-function and is marked as not listed.
+linear driver reaches 2.000 V. Of the 208 device states, 2 in normal operation, 25 in power-down, 30 in
+PD transition and 25 in settled power-down exceed 3.3 V. Each is a listed exception, with its reason.
 
 At 105 C, AVDD was 3.60 V and the differential output peaked at 1.991 V in normal operation, where a
-linear driver reaches 2.000 V. Of the 196 device states, 2 in normal operation, 22 in power-down, 27 in
-PD transition and 22 in settled power-down exceed 3.3 V. One of them has no reason in the circuit's
-function and is marked as not listed.
+linear driver reaches 2.000 V. Of the 208 device states, 2 in normal operation, 25 in power-down, 30 in
+PD transition and 25 in settled power-down exceed 3.3 V. Each is a listed exception, with its reason.
 
 The table gives the largest magnitude of each voltage over the state, in volts.
 
@@ -66,7 +64,7 @@ The table gives the largest magnitude of each voltage over the state, in volts.
      - 1.001
      - 3.604
      - 3.601
-     - 0.930
+     - 0.929
      - 3.604
      - 3.601
      - tail source between AVDD and TAIL, which is clamped to AVSS
@@ -101,10 +99,10 @@ The table gives the largest magnitude of each voltage over the state, in volts.
      - PD transition
      - 1.959
      - 2.024
-     - 2.389
+     - 2.374
      - 1.957
      - 1.975
-     - 2.140
+     - 2.115
      -
    * - xcore.xota.xm1
      - settled power-down
@@ -135,12 +133,12 @@ The table gives the largest magnitude of each voltage over the state, in volts.
      -
    * - xcore.xota.xm2
      - PD transition
-     - 2.095
-     - 2.095
-     - 2.176
-     - 2.080
-     - 2.079
-     - 1.879
+     - 2.050
+     - 2.050
+     - 2.157
+     - 2.043
+     - 2.043
+     - 1.847
      -
    * - xcore.xota.xm2
      - settled power-down
@@ -171,11 +169,11 @@ The table gives the largest magnitude of each voltage over the state, in volts.
      -
    * - xcore.xota.xm3a
      - PD transition
-     - 1.408
-     - 2.834
+     - 1.375
+     - 2.877
      - 3.536
-     - 1.498
-     - 2.872
+     - 1.460
+     - 2.901
      - 3.516
      - folding sink, whose drain F1 or F2 rises near AVDD for under 0.5 us after PD is released, until VCMC recovers
    * - xcore.xota.xm3a
@@ -208,9 +206,9 @@ The table gives the largest magnitude of each voltage over the state, in volts.
    * - xcore.xota.xm3b
      - PD transition
      - 1.220
-     - 2.350
+     - 2.347
      - 3.536
-     - 1.225
+     - 1.224
      - 2.308
      - 3.516
      - folding sink, whose drain F1 or F2 rises near AVDD for under 0.5 us after PD is released, until VCMC recovers
@@ -235,7 +233,7 @@ The table gives the largest magnitude of each voltage over the state, in volts.
    * - xcore.xota.xm4a
      - power-down
      - 0.000
-     - 0.000
+     - 0.001
      - 0.001
      - 0.000
      - 0.001
@@ -243,11 +241,11 @@ The table gives the largest magnitude of each voltage over the state, in volts.
      -
    * - xcore.xota.xm4a
      - PD transition
-     - 1.408
-     - 2.834
+     - 1.375
+     - 2.878
      - 3.536
-     - 1.498
-     - 2.872
+     - 1.460
+     - 2.901
      - 3.516
      - folding sink, whose drain F1 or F2 rises near AVDD for under 0.5 us after PD is released, until VCMC recovers
    * - xcore.xota.xm4a
@@ -280,9 +278,9 @@ The table gives the largest magnitude of each voltage over the state, in volts.
    * - xcore.xota.xm4b
      - PD transition
      - 1.220
-     - 2.350
+     - 2.347
      - 3.536
-     - 1.225
+     - 1.224
      - 2.308
      - 3.516
      - folding sink, whose drain F1 or F2 rises near AVDD for under 0.5 us after PD is released, until VCMC recovers
@@ -307,20 +305,20 @@ The table gives the largest magnitude of each voltage over the state, in volts.
    * - xcore.xota.xm5
      - power-down
      - 0.000
-     - 0.002
+     - 0.001
      - 0.002
      - 0.000
-     - 0.003
+     - 0.002
      - 0.003
      -
    * - xcore.xota.xm5
      - PD transition
-     - 2.070
-     - 0.861
-     - 2.599
-     - 2.053
-     - 0.851
-     - 2.528
+     - 2.052
+     - 0.778
+     - 2.606
+     - 2.037
+     - 0.827
+     - 2.534
      -
    * - xcore.xota.xm5
      - settled power-down
@@ -351,12 +349,12 @@ The table gives the largest magnitude of each voltage over the state, in volts.
      -
    * - xcore.xota.xm6
      - PD transition
-     - 2.070
-     - 0.487
-     - 2.531
-     - 2.053
-     - 0.434
-     - 2.418
+     - 2.052
+     - 0.503
+     - 2.539
+     - 2.037
+     - 0.457
+     - 2.435
      -
    * - xcore.xota.xm6
      - settled power-down
@@ -370,7 +368,7 @@ The table gives the largest magnitude of each voltage over the state, in volts.
    * - xcore.xota.xm7
      - normal
      - 1.183
-     - 1.110
+     - 1.111
      - 2.293
      - 1.195
      - 0.908
@@ -388,11 +386,11 @@ The table gives the largest magnitude of each voltage over the state, in volts.
    * - xcore.xota.xm7
      - PD transition
      - 1.183
-     - 3.691
-     - 3.719
+     - 3.694
+     - 3.744
      - 1.194
      - 3.678
-     - 3.714
+     - 3.713
      - PMOS cascode between T1 and X1, line clamped to a rail in power-down, which crosses the supply for under 1 us after PD is released
    * - xcore.xota.xm7
      - settled power-down
@@ -406,7 +404,7 @@ The table gives the largest magnitude of each voltage over the state, in volts.
    * - xcore.xota.xm8
      - normal
      - 1.183
-     - 1.110
+     - 1.111
      - 2.293
      - 1.195
      - 0.908
@@ -424,8 +422,8 @@ The table gives the largest magnitude of each voltage over the state, in volts.
    * - xcore.xota.xm8
      - PD transition
      - 1.183
-     - 3.629
-     - 3.665
+     - 3.633
+     - 3.690
      - 1.195
      - 3.629
      - 3.672
@@ -461,10 +459,10 @@ The table gives the largest magnitude of each voltage over the state, in volts.
      - PD transition
      - 1.343
      - 1.122
-     - 0.947
+     - 0.955
      - 1.391
-     - 1.110
-     - 0.939
+     - 1.111
+     - 0.940
      -
    * - xcore.xota.xm9
      - settled power-down
@@ -497,10 +495,10 @@ The table gives the largest magnitude of each voltage over the state, in volts.
      - PD transition
      - 1.343
      - 1.122
-     - 0.947
+     - 0.955
      - 1.391
-     - 1.110
-     - 0.939
+     - 1.111
+     - 0.940
      -
    * - xcore.xota.xm10
      - settled power-down
@@ -513,9 +511,9 @@ The table gives the largest magnitude of each voltage over the state, in volts.
      -
    * - xcore.xota.xm11
      - normal
-     - 1.147
-     - 1.714
-     - 2.497
+     - 1.146
+     - 1.715
+     - 2.498
      - 1.374
      - 1.687
      - 2.496
@@ -531,12 +529,12 @@ The table gives the largest magnitude of each voltage over the state, in volts.
      -
    * - xcore.xota.xm11
      - PD transition
-     - 1.072
-     - 1.959
-     - 2.723
-     - 1.227
-     - 2.009
-     - 2.715
+     - 1.075
+     - 1.928
+     - 2.704
+     - 1.238
+     - 1.927
+     - 2.670
      -
    * - xcore.xota.xm11
      - settled power-down
@@ -549,9 +547,9 @@ The table gives the largest magnitude of each voltage over the state, in volts.
      -
    * - xcore.xota.xm12
      - normal
-     - 1.147
-     - 1.714
-     - 2.497
+     - 1.146
+     - 1.715
+     - 2.498
      - 1.374
      - 1.687
      - 2.496
@@ -567,12 +565,12 @@ The table gives the largest magnitude of each voltage over the state, in volts.
      -
    * - xcore.xota.xm12
      - PD transition
-     - 1.310
+     - 1.355
      - 1.833
-     - 2.506
-     - 1.653
+     - 2.505
+     - 1.685
      - 1.828
-     - 2.514
+     - 2.531
      -
    * - xcore.xota.xm12
      - settled power-down
@@ -587,9 +585,9 @@ The table gives the largest magnitude of each voltage over the state, in volts.
      - normal
      - 0.972
      - 2.119
-     - 3.092
+     - 3.091
      - 0.904
-     - 2.191
+     - 2.190
      - 3.095
      -
    * - xcore.xota.xm13
@@ -604,12 +602,12 @@ The table gives the largest magnitude of each voltage over the state, in volts.
    * - xcore.xota.xm13
      - PD transition
      - 1.001
-     - 2.433
-     - 2.973
-     - 0.930
+     - 2.437
+     - 2.986
+     - 0.929
      - 2.428
-     - 3.001
-     -
+     - 3.030
+     - output source, whose drain OUTP or OUTN dips toward AVSS for about 20 ns while the first stage starts after PD is released
    * - xcore.xota.xm13
      - settled power-down
      - 0.000
@@ -623,9 +621,9 @@ The table gives the largest magnitude of each voltage over the state, in volts.
      - normal
      - 0.972
      - 2.119
-     - 3.092
+     - 3.091
      - 0.904
-     - 2.191
+     - 2.190
      - 3.095
      -
    * - xcore.xota.xm14
@@ -640,12 +638,12 @@ The table gives the largest magnitude of each voltage over the state, in volts.
    * - xcore.xota.xm14
      - PD transition
      - 1.001
-     - 2.417
-     - 3.376
-     - 0.930
-     - 2.427
-     - 3.321
-     - not listed
+     - 2.434
+     - 3.398
+     - 0.929
+     - 2.443
+     - 3.336
+     - output source, whose drain OUTP or OUTN dips toward AVSS for about 20 ns while the first stage starts after PD is released
    * - xcore.xota.xm14
      - settled power-down
      - 0.000
@@ -658,9 +656,9 @@ The table gives the largest magnitude of each voltage over the state, in volts.
    * - xcore.xota.xmc1
      - normal
      - 0.359
-     - 1.147
-     - 1.147
-     - 0.359
+     - 1.146
+     - 1.146
+     - 0.228
      - 1.374
      - 1.374
      -
@@ -677,10 +675,10 @@ The table gives the largest magnitude of each voltage over the state, in volts.
      - PD transition
      - 3.600
      - 3.601
-     - 1.072
+     - 1.075
      - 3.600
      - 3.602
-     - 1.227
+     - 1.238
      - power-down clamp, switched on by PD or PDB across the whole supply
    * - xcore.xota.xmc1
      - settled power-down
@@ -694,9 +692,9 @@ The table gives the largest magnitude of each voltage over the state, in volts.
    * - xcore.xota.xmc2
      - normal
      - 0.359
-     - 1.147
-     - 1.147
-     - 0.359
+     - 1.146
+     - 1.146
+     - 0.228
      - 1.374
      - 1.374
      -
@@ -713,10 +711,10 @@ The table gives the largest magnitude of each voltage over the state, in volts.
      - PD transition
      - 3.600
      - 3.601
-     - 1.310
+     - 1.355
      - 3.600
      - 3.602
-     - 1.653
+     - 1.685
      - power-down clamp, switched on by PD or PDB across the whole supply
    * - xcore.xota.xmc2
      - settled power-down
@@ -747,12 +745,12 @@ The table gives the largest magnitude of each voltage over the state, in volts.
      - power-down clamp, switched on by PD or PDB across the whole supply
    * - xcore.xota.xmc3
      - PD transition
-     - 3.601
+     - 3.600
      - 3.710
-     - 0.947
+     - 0.955
      - 3.600
      - 3.700
-     - 0.939
+     - 0.940
      - power-down clamp on T1 or T2, which overshoot AVDD by about 0.1 V as PD is asserted
    * - xcore.xota.xmc3
      - settled power-down
@@ -783,12 +781,12 @@ The table gives the largest magnitude of each voltage over the state, in volts.
      - power-down clamp, switched on by PD or PDB across the whole supply
    * - xcore.xota.xmc4
      - PD transition
-     - 3.601
+     - 3.600
      - 3.710
-     - 0.947
+     - 0.955
      - 3.600
      - 3.700
-     - 0.939
+     - 0.940
      - power-down clamp on T1 or T2, which overshoot AVDD by about 0.1 V as PD is asserted
    * - xcore.xota.xmc4
      - settled power-down
@@ -804,7 +802,7 @@ The table gives the largest magnitude of each voltage over the state, in volts.
      - 0.359
      - 2.145
      - 2.145
-     - 0.359
+     - 0.228
      - 1.960
      - 1.960
      -
@@ -824,7 +822,7 @@ The table gives the largest magnitude of each voltage over the state, in volts.
      - 3.536
      - 3.600
      - 3.601
-     - 3.517
+     - 3.516
      - power-down clamp on TAIL, which rises near AVDD with F1 and F2 for under 0.5 us after PD is released, until VCMC recovers
    * - xcore.xota.xmc5
      - settled power-down
@@ -840,7 +838,7 @@ The table gives the largest magnitude of each voltage over the state, in volts.
      - 0.359
      - 0.541
      - 0.541
-     - 0.359
+     - 0.228
      - 0.660
      - 0.660
      -
@@ -856,10 +854,10 @@ The table gives the largest magnitude of each voltage over the state, in volts.
    * - xcore.xota.xmc6
      - PD transition
      - 3.600
-     - 3.743
+     - 3.734
      - 3.536
      - 3.600
-     - 3.716
+     - 3.712
      - 3.516
      - power-down clamp on F1 or F2, which rise near AVDD for under 0.5 us after PD is released and fall about 0.1 V below AVSS as PD is asserted
    * - xcore.xota.xmc6
@@ -876,7 +874,7 @@ The table gives the largest magnitude of each voltage over the state, in volts.
      - 0.359
      - 0.541
      - 0.541
-     - 0.359
+     - 0.228
      - 0.660
      - 0.660
      -
@@ -892,10 +890,10 @@ The table gives the largest magnitude of each voltage over the state, in volts.
    * - xcore.xota.xmc7
      - PD transition
      - 3.600
-     - 3.742
+     - 3.733
      - 3.536
      - 3.600
-     - 3.715
+     - 3.711
      - 3.516
      - power-down clamp on F1 or F2, which rise near AVDD for under 0.5 us after PD is released and fall about 0.1 V below AVSS as PD is asserted
    * - xcore.xota.xmc7
@@ -910,8 +908,8 @@ The table gives the largest magnitude of each voltage over the state, in volts.
    * - xcore.xcmfb.xme0a
      - normal
      - 0.972
-     - 0.252
-     - 1.224
+     - 0.251
+     - 1.223
      - 0.904
      - 0.421
      - 1.325
@@ -919,29 +917,29 @@ The table gives the largest magnitude of each voltage over the state, in volts.
    * - xcore.xcmfb.xme0a
      - power-down
      - 0.000
-     - 1.787
-     - 1.787
+     - 1.791
+     - 1.791
      - 0.000
-     - 2.119
-     - 2.119
+     - 2.123
+     - 2.123
      -
    * - xcore.xcmfb.xme0a
      - PD transition
      - 1.001
-     - 1.902
-     - 2.008
-     - 0.930
-     - 2.122
-     - 2.125
+     - 1.911
+     - 2.042
+     - 0.929
+     - 2.126
+     - 2.129
      -
    * - xcore.xcmfb.xme0a
      - settled power-down
      - 0.000
-     - 1.922
-     - 1.922
+     - 1.941
+     - 1.941
      - 0.000
-     - 2.132
-     - 2.132
+     - 2.136
+     - 2.136
      -
    * - xcore.xcmfb.xme0b
      - normal
@@ -955,65 +953,65 @@ The table gives the largest magnitude of each voltage over the state, in volts.
    * - xcore.xcmfb.xme0b
      - power-down
      - 0.000
-     - 1.787
-     - 1.787
+     - 1.791
+     - 1.791
      - 0.000
-     - 2.119
-     - 2.119
+     - 2.123
+     - 2.123
      -
    * - xcore.xcmfb.xme0b
      - PD transition
      - 1.001
-     - 1.902
-     - 1.905
-     - 0.930
-     - 2.122
-     - 2.125
+     - 1.912
+     - 1.916
+     - 0.929
+     - 2.126
+     - 2.129
      -
    * - xcore.xcmfb.xme0b
      - settled power-down
      - 0.000
-     - 1.922
-     - 1.922
+     - 1.941
+     - 1.941
      - 0.000
-     - 2.132
-     - 2.132
+     - 2.136
+     - 2.136
      -
    * - xcore.xcmfb.xme1
      - normal
      - 0.874
-     - 0.316
-     - 1.190
+     - 0.317
+     - 1.191
      - 0.775
-     - 0.266
+     - 0.267
      - 1.041
      -
    * - xcore.xcmfb.xme1
      - power-down
-     - 0.334
+     - 0.329
      - 1.500
-     - 1.834
-     - 0.057
+     - 1.829
+     - 0.054
      - 1.500
-     - 1.557
+     - 1.554
      -
    * - xcore.xcmfb.xme1
      - PD transition
-     - 1.007
-     - 2.261
-     - 2.988
-     - 1.037
-     - 2.142
-     - 2.720
+     - 0.989
+     - 2.284
+     - 3.012
+     - 1.008
+     - 2.219
+     - 2.791
      -
    * - xcore.xcmfb.xme1
      - settled power-down
-     - 0.178
+     - 0.159
      - 1.500
-     - 1.678
-     - 0.032
+     - 1.659
+     - 0.036
      - 1.500
-     - 1.468
+     - 1.464
      -
    * - xcore.xcmfb.xme2
      - normal
@@ -1026,30 +1024,30 @@ The table gives the largest magnitude of each voltage over the state, in volts.
      -
    * - xcore.xcmfb.xme2
      - power-down
-     - 0.334
-     - 0.349
-     - 0.683
-     - 0.057
-     - 0.271
-     - 0.328
+     - 0.329
+     - 1.500
+     - 1.829
+     - 0.054
+     - 1.500
+     - 1.554
      -
    * - xcore.xcmfb.xme2
      - PD transition
-     - 1.715
-     - 1.705
-     - 1.383
-     - 1.497
-     - 1.484
-     - 1.231
+     - 1.449
+     - 1.502
+     - 2.117
+     - 1.257
+     - 1.503
+     - 1.920
      -
    * - xcore.xcmfb.xme2
      - settled power-down
-     - 0.178
-     - 0.177
-     - 0.000
-     - 0.032
-     - 0.649
-     - 0.617
+     - 0.159
+     - 1.500
+     - 1.659
+     - 0.036
+     - 1.500
+     - 1.464
      -
    * - xcore.xcmfb.xme3
      - normal
@@ -1063,20 +1061,20 @@ The table gives the largest magnitude of each voltage over the state, in volts.
    * - xcore.xcmfb.xme3
      - power-down
      - 0.000
-     - 0.239
-     - 0.239
+     - 0.001
+     - 0.001
      - 0.000
-     - 0.018
-     - 0.018
+     - 0.001
+     - 0.001
      -
    * - xcore.xcmfb.xme3
      - PD transition
-     - 1.408
-     - 0.985
-     - 0.859
-     - 1.498
-     - 0.988
-     - 0.861
+     - 1.375
+     - 1.019
+     - 0.721
+     - 1.460
+     - 1.027
+     - 0.787
      -
    * - xcore.xcmfb.xme3
      - settled power-down
@@ -1098,29 +1096,29 @@ The table gives the largest magnitude of each voltage over the state, in volts.
      -
    * - xcore.xcmfb.xme4
      - power-down
-     - 1.152
-     - 1.152
      - 0.000
-     - 1.232
-     - 1.232
      - 0.000
+     - 0.001
+     - 0.000
+     - 0.001
+     - 0.001
      -
    * - xcore.xcmfb.xme4
      - PD transition
-     - 3.205
-     - 3.179
-     - 0.608
-     - 2.984
-     - 2.946
-     - 0.721
+     - 2.929
+     - 2.889
+     - 1.805
+     - 2.726
+     - 2.656
+     - 1.207
      -
    * - xcore.xcmfb.xme4
      - settled power-down
-     - 1.677
-     - 1.677
      - 0.000
-     - 0.851
-     - 0.851
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
      - 0.000
      -
    * - xcore.xcmfb.xmec
@@ -1128,7 +1126,7 @@ The table gives the largest magnitude of each voltage over the state, in volts.
      - 0.359
      - 1.187
      - 1.187
-     - 0.359
+     - 0.228
      - 1.235
      - 1.235
      -
@@ -1144,11 +1142,11 @@ The table gives the largest magnitude of each voltage over the state, in volts.
    * - xcore.xcmfb.xmec
      - PD transition
      - 3.600
+     - 3.601
+     - 1.375
      - 3.600
-     - 1.408
-     - 3.600
-     - 3.600
-     - 1.498
+     - 3.601
+     - 1.460
      - power-down clamp, switched on by PD or PDB across the whole supply
    * - xcore.xcmfb.xmec
      - settled power-down
@@ -1170,21 +1168,21 @@ The table gives the largest magnitude of each voltage over the state, in volts.
      -
    * - xcore.xcmfb.xme5
      - power-down
-     - 0.239
      - 0.000
-     - 0.239
-     - 0.018
      - 0.000
-     - 0.018
+     - 0.001
+     - 0.001
+     - 0.001
+     - 0.001
      -
    * - xcore.xcmfb.xme5
      - PD transition
-     - 0.904
-     - 0.899
-     - 0.985
-     - 0.859
-     - 0.903
-     - 0.988
+     - 0.898
+     - 0.900
+     - 1.019
+     - 0.872
+     - 0.902
+     - 1.027
      -
    * - xcore.xcmfb.xme5
      - settled power-down
@@ -1207,30 +1205,138 @@ The table gives the largest magnitude of each voltage over the state, in volts.
    * - xcore.xcmfb.xme6
      - power-down
      - 0.000
-     - 1.152
-     - 1.152
+     - 0.000
+     - 0.000
      - 0.001
-     - 1.233
-     - 1.232
+     - 0.000
+     - 0.001
      -
    * - xcore.xcmfb.xme6
      - PD transition
-     - 0.920
-     - 2.532
-     - 3.179
-     - 0.870
-     - 2.412
-     - 2.946
+     - 1.589
+     - 2.194
+     - 2.889
+     - 1.047
+     - 2.053
+     - 2.656
      -
    * - xcore.xcmfb.xme6
      - settled power-down
      - 0.000
-     - 1.677
-     - 1.677
      - 0.000
-     - 0.851
-     - 0.851
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
      -
+   * - xcore.xcmfb.xmed
+     - normal
+     - 0.359
+     - 1.189
+     - 1.189
+     - 0.228
+     - 1.235
+     - 1.235
+     -
+   * - xcore.xcmfb.xmed
+     - power-down
+     - 3.600
+     - 3.600
+     - 0.000
+     - 3.600
+     - 3.600
+     - 0.000
+     - power-down clamp, switched on by PD or PDB across the whole supply
+   * - xcore.xcmfb.xmed
+     - PD transition
+     - 3.600
+     - 3.600
+     - 2.929
+     - 3.600
+     - 3.601
+     - 2.726
+     - power-down clamp, switched on by PD or PDB across the whole supply
+   * - xcore.xcmfb.xmed
+     - settled power-down
+     - 3.600
+     - 3.600
+     - 0.000
+     - 3.600
+     - 3.600
+     - 0.000
+     - power-down clamp, switched on by PD or PDB across the whole supply
+   * - xcore.xcmfb.xmea
+     - normal
+     - 0.359
+     - 0.529
+     - 0.529
+     - 0.228
+     - 0.644
+     - 0.644
+     -
+   * - xcore.xcmfb.xmea
+     - power-down
+     - 3.600
+     - 3.600
+     - 0.001
+     - 3.600
+     - 3.600
+     - 0.001
+     - power-down clamp, switched on by PD or PDB across the whole supply
+   * - xcore.xcmfb.xmea
+     - PD transition
+     - 3.600
+     - 3.674
+     - 0.721
+     - 3.600
+     - 3.666
+     - 0.787
+     - power-down clamp, switched on by PD or PDB across the whole supply
+   * - xcore.xcmfb.xmea
+     - settled power-down
+     - 3.600
+     - 3.600
+     - 0.000
+     - 3.600
+     - 3.600
+     - 0.000
+     - power-down clamp, switched on by PD or PDB across the whole supply
+   * - xcore.xcmfb.xmeb
+     - normal
+     - 0.359
+     - 0.529
+     - 0.529
+     - 0.228
+     - 0.643
+     - 0.644
+     -
+   * - xcore.xcmfb.xmeb
+     - power-down
+     - 3.600
+     - 3.600
+     - 0.001
+     - 3.600
+     - 3.600
+     - 0.001
+     - power-down clamp, switched on by PD or PDB across the whole supply
+   * - xcore.xcmfb.xmeb
+     - PD transition
+     - 3.600
+     - 3.772
+     - 1.805
+     - 3.600
+     - 3.748
+     - 1.207
+     - power-down clamp, switched on by PD or PDB across the whole supply
+   * - xcore.xcmfb.xmeb
+     - settled power-down
+     - 3.600
+     - 3.600
+     - 0.000
+     - 3.600
+     - 3.600
+     - 0.000
+     - power-down clamp, switched on by PD or PDB across the whole supply
    * - xbias.xmb0
      - normal
      - 1.155
@@ -1254,9 +1360,9 @@ The table gives the largest magnitude of each voltage over the state, in volts.
      - 1.218
      - 0.000
      - 1.218
-     - 1.224
+     - 1.223
      - 0.000
-     - 1.224
+     - 1.223
      -
    * - xbias.xmb0
      - settled power-down
@@ -1288,10 +1394,10 @@ The table gives the largest magnitude of each voltage over the state, in volts.
    * - xbias.xmb1
      - PD transition
      - 1.220
-     - 3.594
+     - 3.595
      - 3.605
-     - 1.225
-     - 3.589
+     - 1.224
+     - 3.590
      - 3.604
      - bias mirror between VBP clamped to AVDD and VBN clamped to AVSS
    * - xbias.xmb1
@@ -1326,9 +1432,9 @@ The table gives the largest magnitude of each voltage over the state, in volts.
      - 1.001
      - 0.000
      - 1.001
-     - 0.930
+     - 0.929
      - 0.000
-     - 0.930
+     - 0.929
      -
    * - xbias.xmb2
      - settled power-down
@@ -1362,7 +1468,7 @@ The table gives the largest magnitude of each voltage over the state, in volts.
      - 1.220
      - 3.594
      - 3.605
-     - 1.225
+     - 1.224
      - 3.589
      - 3.604
      - bias mirror between VBPS clamped to AVDD and VBN clamped to AVSS
@@ -1432,9 +1538,9 @@ The table gives the largest magnitude of each voltage over the state, in volts.
    * - xbias.xmb5
      - PD transition
      - 1.220
-     - 3.621
-     - 3.645
-     - 1.225
+     - 3.624
+     - 3.648
+     - 1.224
      - 3.616
      - 3.639
      - bias mirror on VBPC and VBN, line clamped to a rail in power-down, which crosses the supply for under 1 us after PD is released
@@ -1470,9 +1576,9 @@ The table gives the largest magnitude of each voltage over the state, in volts.
      - 1.831
      - 0.000
      - 1.831
-     - 1.943
+     - 1.941
      - 0.000
-     - 1.943
+     - 1.941
      -
    * - xbias.xmb6
      - settled power-down
@@ -1495,8 +1601,8 @@ The table gives the largest magnitude of each voltage over the state, in volts.
    * - xbias.xmb7
      - power-down
      - 0.000
-     - 3.600
-     - 3.600
+     - 3.601
+     - 3.601
      - 0.000
      - 3.601
      - 3.601
@@ -1505,10 +1611,10 @@ The table gives the largest magnitude of each voltage over the state, in volts.
      - PD transition
      - 1.001
      - 3.606
-     - 3.605
-     - 0.930
-     - 3.606
-     - 3.605
+     - 3.608
+     - 0.929
+     - 3.607
+     - 3.608
      - bias mirror on VBP and VBNC, line clamped to a rail in power-down, which crosses the supply for under 1 us after PD is released
    * - xbias.xmb7
      - settled power-down
@@ -1530,21 +1636,21 @@ The table gives the largest magnitude of each voltage over the state, in volts.
      -
    * - xbias.xmb8
      - power-down
+     - 0.001
      - 0.000
-     - 0.000
-     - 0.000
+     - 0.001
      - 0.001
      - 0.000
      - 0.001
      -
    * - xbias.xmb8
      - PD transition
-     - 1.335
+     - 1.360
      - 0.000
-     - 1.335
-     - 1.409
+     - 1.360
+     - 1.414
      - 0.000
-     - 1.409
+     - 1.414
      -
    * - xbias.xmb8
      - settled power-down
@@ -1566,7 +1672,7 @@ The table gives the largest magnitude of each voltage over the state, in volts.
      - PD inverter, whose gate swings between the rails because PD is an AVDD CMOS level
    * - xbias.xmi1
      - power-down
-     - 0.171
+     - 0.359
      - 3.600
      - 3.601
      - 0.359
@@ -1576,8 +1682,8 @@ The table gives the largest magnitude of each voltage over the state, in volts.
    * - xbias.xmi1
      - PD transition
      - 3.600
-     - 3.601
-     - 3.601
+     - 3.600
+     - 3.600
      - 3.600
      - 3.600
      - 3.600
@@ -1596,7 +1702,7 @@ The table gives the largest magnitude of each voltage over the state, in volts.
      - 0.359
      - 3.600
      - 3.603
-     - 0.359
+     - 0.228
      - 3.600
      - 3.604
      - PD inverter, whose gate swings between the rails because PD is an AVDD CMOS level
@@ -1612,8 +1718,8 @@ The table gives the largest magnitude of each voltage over the state, in volts.
    * - xbias.xmi2
      - PD transition
      - 3.600
-     - 3.601
      - 3.600
+     - 3.603
      - 3.600
      - 3.600
      - 3.600
@@ -1632,7 +1738,7 @@ The table gives the largest magnitude of each voltage over the state, in volts.
      - 0.359
      - 1.155
      - 1.155
-     - 0.359
+     - 0.228
      - 1.187
      - 1.187
      -
@@ -1652,7 +1758,7 @@ The table gives the largest magnitude of each voltage over the state, in volts.
      - 1.220
      - 3.600
      - 3.589
-     - 1.225
+     - 1.224
      - power-down clamp, switched on by PD or PDB across the whole supply
    * - xbias.xmk1
      - settled power-down
@@ -1668,7 +1774,7 @@ The table gives the largest magnitude of each voltage over the state, in volts.
      - 0.359
      - 1.386
      - 1.386
-     - 0.359
+     - 0.228
      - 1.455
      - 1.455
      -
@@ -1676,7 +1782,7 @@ The table gives the largest magnitude of each voltage over the state, in volts.
      - power-down
      - 3.600
      - 3.600
-     - 0.000
+     - 0.001
      - 3.600
      - 3.600
      - 0.001
@@ -1684,11 +1790,11 @@ The table gives the largest magnitude of each voltage over the state, in volts.
    * - xbias.xmk2
      - PD transition
      - 3.600
-     - 3.605
-     - 1.466
+     - 3.608
+     - 1.499
      - 3.600
-     - 3.605
-     - 1.537
+     - 3.608
+     - 1.544
      - power-down clamp, switched on by PD or PDB across the whole supply
    * - xbias.xmk2
      - settled power-down
@@ -1719,12 +1825,12 @@ The table gives the largest magnitude of each voltage over the state, in volts.
      - power-down clamp, switched on by PD or PDB across the whole supply
    * - xbias.xmk3
      - PD transition
-     - 3.601
+     - 3.600
      - 3.601
      - 1.001
      - 3.600
      - 3.601
-     - 0.930
+     - 0.929
      - power-down clamp, switched on by PD or PDB across the whole supply
    * - xbias.xmk3
      - settled power-down
@@ -1755,8 +1861,8 @@ The table gives the largest magnitude of each voltage over the state, in volts.
      - power-down clamp, switched on by PD or PDB across the whole supply
    * - xbias.xmk4
      - PD transition
-     - 3.601
      - 3.600
+     - 3.601
      - 1.343
      - 3.600
      - 3.600
@@ -1791,12 +1897,12 @@ The table gives the largest magnitude of each voltage over the state, in volts.
      - power-down clamp, switched on by PD or PDB across the whole supply
    * - xbias.xmk5
      - PD transition
-     - 3.601
+     - 3.600
      - 3.600
      - 1.831
      - 3.600
      - 3.600
-     - 1.943
+     - 1.941
      - power-down clamp, switched on by PD or PDB across the whole supply
    * - xbias.xmk5
      - settled power-down

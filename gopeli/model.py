@@ -363,6 +363,7 @@ OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 TOP = """.include {netlist}
 .include {root}/spice/gopeli.spice
 .param vicm={vicm} vsig={vsig}
+.include {root}/benches/start.inc
 VDD avdd 0 {{vdd}}
 VOC vocm 0 {{vocm}}
 IREF avdd iref {{iref}}
@@ -390,6 +391,7 @@ RSN sn inn 50
 xdut inp inn outp outn vocm iref pd avdd 0 gopeli
 .control
 set num_threads=1
+optran 1 1 1 10n 10u 0
 {check}
 noise v(outp,outn) vd dec 20 {low} {high}
 setplot noise1
@@ -427,6 +429,7 @@ CLP outp 0 10p
 CLN outn 0 10p
 .control
 set num_threads=1
+optran 1 1 1 10n 10u 0
 {check}
 save v(vop) v(von) v(outp) v(outn) i(vpp) i(vpn)
 alter @vpp[acmag] = 1
@@ -463,6 +466,7 @@ xdut inp inn outp outn vocm iref pd avdd 0 gopeli
 .option reltol=1e-4
 .control
 set num_threads=1
+optran 1 1 1 10n 10u 0
 {check}
 {pair}
 save v(outp) v(outn) {saved}
@@ -623,8 +627,9 @@ class CornerResult:
     model_noise: dict
     spice_noise: dict
     gain: float
-    distortion: Distortion
+    distortion: Distortion | None
     offset_mv: float
+    distortion_error: str = ""
 
     def worst_dr(self):
         return min(self.dr_db.values())
@@ -680,9 +685,14 @@ def simulate_corner(folder, netlist, header, root, vocm, band=BAND):
     _, log = transient(folder, "distortion", header, top_level(netlist, root, vocm, amplitude), REFERENCE_FREQUENCY,
                        pair_probe(pair_devices(subcircuits)) + offset_probe, output_probe(subcircuits, True),
                        points=REFERENCE_POINTS)
-    distortion = reference_distortion(folder, loop, log)
     offset_mv = echoed(log, "model_offset_mv", "distortion")
-    return CornerResult(dr, error, fits, model_noise, spice_noise, gain, distortion, offset_mv)
+
+    # a circuit outside the terms' range still has its noise figures, and its thd figures stay unprinted
+    try:
+        distortion, distortion_error = reference_distortion(folder, loop, log), ""
+    except ModelError as error:
+        distortion, distortion_error = None, str(error)
+    return CornerResult(dr, error, fits, model_noise, spice_noise, gain, distortion, offset_mv, distortion_error)
 
 
 def reference_distortion(folder, loop, log, name="distortion"):
@@ -781,9 +791,22 @@ def report(result, band=BAND):
         f"noise_error_pct = {max(result.noise_error_pct.values()):.3f}",
         f"white_nv = {result.fits[1.5].white * 1e9:.4f}" if 1.5 in result.fits else "",
         f"gain = {result.gain:.5f}",
+        f"offset_mv = {abs(result.offset_mv):.4f}",
+    ]
+    if distortion is None:
+        lines.append(f"distortion not computed: {result.distortion_error}")
+        return "\n".join(line for line in lines if line)
+    try:
+        lines += distortion_report(distortion)
+    except ModelError as error:
+        lines.append(f"distortion not computed: {error}")
+    return "\n".join(line for line in lines if line)
+
+
+def distortion_report(distortion):
+    lines = [
         f"gbw_mhz = {distortion.loop.gbw() / 1e6:.3f}",
         f"veff_mv = {distortion.veff * 1e3:.2f}",
-        f"offset_mv = {abs(result.offset_mv):.4f}",
         f"hd2_ref_dbc = {dbc(distortion.hd2_reference):.2f}",
         f"hd3_ref_dbc = {dbc(distortion.reference_hd3):.2f}",
         f"gate_x3_ref_uv = {abs(distortion.reference_gate_third) * 1e6:.2f}",
@@ -797,7 +820,7 @@ def report(result, band=BAND):
         lines.append(f"output_hd3_{label(f)}_dbc = {dbc(output_hd3):.2f}")
         lines.append(f"pair_hd3_{label(f)}_dbc = {dbc(pair_hd3):.2f}")
         lines.append(f"thd_model_{label(f)}_dbc = {dbc(distortion.thd(f)):.2f}")
-    return "\n".join(line for line in lines if line)
+    return lines
 
 
 def stage_third(distortion):
@@ -854,6 +877,8 @@ def compare(argv):
     corner = environment("SIGNOFF_CORNER")
     folder, netlist, header, root, vocm, result = simulate_signoff_corner()
     print(report(result))
+    if result.distortion is None:
+        raise ModelError(result.distortion_error)
     probes = output_probe(read_netlist(netlist))
 
     rows = []

@@ -23,9 +23,9 @@ SIZES = {
     'MEC': (2, 0.6, 1), 'MED': (2, 0.6, 1), 'MEA': (2, 0.6, 1), 'MEB': (2, 0.6, 1),
     'CC1': (86, 86), 'CC2': (86, 86),
     'CS1': (30, 30), 'CS2': (30, 30),
-    'RZ1': (2, 13.5), 'RZ2': (2, 13.5),
+    'RZ1': (2, 10), 'RZ2': (2, 10),
     'RS1': (1, 70), 'RS2': (1, 70),
-    'RD': (1, 13),
+    'RD': (1, 18),
 }
 
 # current of each device of the left half (mA, the right one carries the same) at rest and at its peak,

@@ -394,3 +394,17 @@ def test_output_devices_and_their_gates_found_through_the_hierarchy(tmp_path):
     assert names.split()[:6] == ["gate_p", "gate_n", "drain_p", "drain_n", "gm_p", "gds_p"]
     with pytest.raises(model.ModelError, match="sinks"):
         model.output_devices(cells, "vip")
+
+
+def corner_without_distortion(reason):
+    fit = model.NoiseFit(0.46e-6, 8.0e-9, (1e3, 1e6))
+    noise = {1.5: 8.1e-6}
+    return model.CornerResult({1.5: 93.2}, {1.5: 0.8}, {1.5: fit}, noise, noise, 1.905, None, 0.0, reason)
+
+
+def test_report_without_distortion_keeps_noise_and_leaves_thd_out():
+    text = model.report(corner_without_distortion("the drain current swings outside the fitted range"))
+    assert "dr_db = 93.200" in text
+    assert "gain = 1.90500" in text
+    assert "thd_model" not in text
+    assert "distortion not computed: the drain current swings outside the fitted range" in text

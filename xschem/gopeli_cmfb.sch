@@ -67,7 +67,7 @@ ps=152u
 pd=102u}
 C {sg13g2_pr/rppd.sym} 0 -610 3 0 {name=RD
 w=1u
-l=13u
+l=18u
 model=rppd
 body=AVSS
 spiceprefix=X

@@ -37,8 +37,8 @@ b=0
 m=1}
 C {sg13g2_pr/cap_cmim.sym} 580 -500 3 0 {name=CF1
 model=cap_cmim
-w=40u
-l=40u
+w=33u
+l=33u
 m=1
 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 100 -200 3 0 {name=RI2
@@ -67,8 +67,8 @@ b=0
 m=1}
 C {sg13g2_pr/cap_cmim.sym} 580 -100 3 0 {name=CF2
 model=cap_cmim
-w=40u
-l=40u
+w=33u
+l=33u
 m=1
 spiceprefix=X}
 C {capa.sym} 300 -370 0 0 {name=CW1
@@ -115,7 +115,7 @@ T {wire load estimate} 315 -325 0 0 0.2 0.2 {}
 T {wire load estimate} 315 -125 0 0 0.2 0.2 {}
 T {input resistor 1 kohm,
 10 um wide for flicker} -60 -460 0 0 0.2 0.2 {}
-T {feedback cap 2.4 pf, cancels the input pole,
-lead that holds pm_dm at ss_cold and ff_cold} 640 -545 0 0 0.2 0.2 {}
+T {feedback cap 1.6 pf, cancels the input pole
+of the extracted pair without a lead shelf} 640 -545 0 0 0.2 0.2 {}
 T {feedback, two matched units
 in series for 2 kohm} 760 -360 0 0 0.2 0.2 {}

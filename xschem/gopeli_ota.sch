@@ -230,7 +230,7 @@ m=1
 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} -1200 -550 0 1 {name=RZ1
 w=2u
-l=13.5u
+l=10u
 model=rppd
 body=AVSS
 spiceprefix=X
@@ -244,7 +244,7 @@ m=1
 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1200 -550 0 0 {name=RZ2
 w=2u
-l=13.5u
+l=10u
 model=rppd
 body=AVSS
 spiceprefix=X
@@ -513,8 +513,8 @@ T {pmos cascode, gm/id 5.2} 650 -570 0 0 0.2 0.2 {}
 T {top source, l 8 um, gm9/gm1 0.04} 650 -690 0 0 0.2 0.2 {}
 T {miller cap 11.1 pf, 25.5 db of loop gain
 at 1 mhz at ss_hot} 980 -430 0 0 0.2 0.2 {}
-T {nulling resistor about 1.8 kohm, zero under
-the output pole, tuned on the extracted core} 1215 -500 0 0 0.2 0.2 {}
+T {nulling resistor about 1.3 kohm for the wide driver's
+output pole, tuned on the extracted core} 1215 -500 0 0 0.2 0.2 {}
 T {output source, 1.13 ma
 at gm/id 5.2} 1750 -690 0 0 0.2 0.2 {}
 T {output driver, 40 um for a small gate swing,

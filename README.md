@@ -26,17 +26,26 @@ every current.
 ```
 
 The design is driven by the input-referred noise budget of the folded-cascode stage. The folding sinks run
-at about 0.8 V of overdrive with a length of 14 um, so that their transconductance is a fifth of the input
-pair's and their flicker noise is small, and the PMOS input pair has 4800 um2 of gate per side for flicker
-noise, at a length of 0.8 um for its transconductance. The reasons for each size stand beside the device
-in the schematics, and doc/design_notes.rst keeps the failures met while sizing and drawing.
+at about 0.5 V of saturation voltage with a length of 14 um, so that their transconductance is a fifth of
+the input pair's and their flicker noise is small, and the PMOS input pair has 4800 um2 of gate per side
+for flicker noise, at a length of 0.8 um for its transconductance. The output devices M11/M12 are 40 um
+wide, so that the third harmonic that their gates need, which the first stage must drive through the
+Miller capacitor, keeps THD at 1 MHz under -78 dBc at every corner. VBNC comes from a diode over a
+resistor foot, so that the folding nodes follow the sinks' saturation voltage over temperature and the
+NMOS cascodes keep room under the lower gate voltage of the wider output devices. The reasons for each
+size stand beside the device in the schematics, doc/operating_points.rst lists every device's operating
+point at tt, ss_hot and ff_cold (`make oppoints`), and doc/design_notes.rst keeps the failures met while
+sizing and drawing.
 
 The OTA and its common-mode feedback are drawn as one core, gopeli_core, by layout/gopeli_core.py from the
 kit's PCells: a common-centroid input pair in two rows with dummies and its own well ring, the folding
-sinks in one common-centroid row beside the CMFB diodes, the cascodes and top sources interdigitated on
-the axis, the output devices mirrored at the outer edges, and the Miller capacitors over the NMOS rows.
-The core is 54,901 um2. The bias generator and the gain network are not drawn yet and are simulated as
-schematics with estimated wire loads.
+sinks and the CMFB diodes in two crossed common-centroid rows, the cascodes and top sources interdigitated
+on the axis, the output devices mirrored at the outer edges, and the Miller capacitors over the NMOS rows.
+Every route that carries more than 0.2 mA is drawn for twice its peak current against the kit's
+current-density table, and doc/design_notes.rst lists those routes with their width, via count and
+resistance (`$PYTHON_EXE layout/routes.py`). The core is 68,860 um2, over the plan's budget of
+60,000 um2 for the reason given in the design notes. The bias generator and the gain network are not
+drawn yet and are simulated as schematics with estimated wire loads.
 
 ![gopeli_core layout](doc/images/gopeli_core_layout.png)
 
@@ -49,43 +58,47 @@ worst figures below come from `make release` on this tree, the same three `signo
 `make test` makes, with the release bars:
 signoff/gopeli.toml for the specification's rows, with the extracted core and the bias and gain cells as
 schematics, signoff/gopeli_schematic.toml for the rows that probe devices by name on the schematic
-netlists, and signoff/gopeli_core.toml for the drawn core alone. All three end in SIGNOFF PASS, and
-signoff/pending holds no row.
+netlists, and signoff/gopeli_core.toml for the drawn core alone. All three end in SIGNOFF PASS.
+signoff/pending holds two rows of the project's own, which no configuration checks: the core's area
+against the plan's budget, and the noise at the converter, which comes with the second gain.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
 | function, gain (function_tt at tt alone) | 1.99 to 2.01 | 1.9997 | ss_hot | extracted core |
-| vocm, output common-mode error | at most 10 mV | 6.39 mV | ff_cold | extracted core |
-| thd, 2 Vppd at 20 kHz (thd_stretch at -88 dBc) | at most -80 dBc | -95.8 dBc | ss_hot | extracted core |
-| noise at 10 kHz | at most 12 nV/rtHz | 10.91 nV/rtHz | ss_hot | extracted core |
-| bandwidth, closed loop | at least 8 MHz | 15.9 MHz | ss_hot | extracted core |
-| pm_dm, differential loop | at least 60 deg | 66.6 deg | ss_cold | extracted core |
-| pm_cm, common-mode loop | at least 50 deg | 55.0 deg | ff_cold | extracted core |
-| startup | at most 10 us | 2.35 us | ss_hot | extracted core |
-| offset, sigma of 30 seeds | at most 2 mV | 0.20 mV | tt | extracted core |
-| iq, supply current | at most 3.8 mA | 3.57 mA | tt | extracted core |
-| dr, dynamic range over 1 kHz to 1 MHz (dr_stretch at 91 dB) | at least 88 dB | 91.6 dB | ss_hot | model |
-| model_noise, model against .noise over 1 kHz to 1 MHz | at most 10 % | 0.77 % | tt | model |
-| thd_mismatch, 20 kHz, every one of 10 seeds (project row) | at most -80 dBc | -103.8 dBc | tt | extracted core |
-| thd_model_mismatch, model at 20 kHz, 10 seeds (project row) | at most -80 dBc | -103.8 dBc | tt | model |
-| loop_gain_1m, gbw (project rows) | at least 24 dB, 30 MHz | 24.5 dB, 48.6 MHz | ss_hot | extracted core |
-| settling of a 2 V step to 0.24 mV (project row) | at most 350 ns | 291 ns | ss_hot | extracted core |
-| slew_rise, slew_fall, overshoot, cm_kick (project rows) | 8 V/us, 15 %, 300 mV | 9.17 V/us, 11.4 %, 244 mV | ss_hot, ff_cold | extracted core |
-| iref_pd, ipd in power-down (project rows) | 0 V to 3.0 V, at most 11 uA | 0.017 V, 10.0 uA | | extracted core |
-| headroom over 2 Vppd (project row) | at least 50 mV | 59.2 mV | ff_cold_wcs | schematic |
-| stress, device states above 3.3 V not listed (project row) | 0 | 0 | ff_cold | schematic |
-| dc_gain of the core (own row) | at least 80 dB | 95.8 dB | ss_hot | extracted core |
-| core DRC, LVS, area | zero errors, match | 54,901 um2 | | drawn core |
+| vocm, output common-mode error | at most 10 mV | 4.20 mV | ss_hot | extracted core |
+| thd, 2 Vppd at 20 kHz (thd_stretch at -88 dBc) | at most -80 dBc | -107.2 dBc | ss_hot | extracted core |
+| thd_200k, 2 Vppd at 200 kHz (project row) | at most -80 dBc | -87.4 dBc | ss_hot | extracted core |
+| thd_1m, 2 Vppd at 1 MHz (project row) | at most -74 dBc | -78.0 dBc | ss_hot | extracted core |
+| noise at 10 kHz | at most 12 nV/rtHz | 10.92 nV/rtHz | ss_hot | extracted core |
+| bandwidth, closed loop | at least 8 MHz | 19.6 MHz | ss_hot | extracted core |
+| pm_dm, differential loop | at least 60 deg | 71.9 deg | ff_cold | extracted core |
+| pm_cm, common-mode loop | at least 50 deg | 58.5 deg | ff_cold | extracted core |
+| startup | at most 10 us | 2.72 us | ss_hot | extracted core |
+| offset, sigma of 30 seeds | at most 2 mV | 0.17 mV | tt | extracted core |
+| iq, supply current | at most 3.8 mA | 3.55 mA | tt | extracted core |
+| dr, dynamic range over 1 kHz to 1 MHz (dr_stretch at 91 dB) | at least 88 dB | 91.5 dB | ss_hot | model |
+| model_noise, model against .noise over 1 kHz to 1 MHz | at most 10 % | 0.76 % | tt | model |
+| thd_mismatch, 20 kHz, every one of 10 seeds (project row) | at most -80 dBc | -113.1 dBc | tt | extracted core |
+| thd_model_mismatch, model at 20 kHz, 10 seeds (project row) | at most -80 dBc | -113.9 dBc | tt | model |
+| loop_gain_1m, gbw (project rows) | at least 24 dB, 30 MHz | 25.4 dB, 53.9 MHz | ss_hot | extracted core |
+| settling of a 2 V step to 0.24 mV (project row) | at most 350 ns | 309 ns | ss_hot | extracted core |
+| slew_rise, slew_fall, overshoot, cm_kick (project rows) | 8 V/us, 15 %, 300 mV | 10.95 V/us, 11.2 %, 271 mV | ss_hot, ff_cold | extracted core |
+| iref_pd, ipd in power-down (project rows) | 0 V to 3.0 V, at most 11 uA | 0.027 V, 10.0 uA | | extracted core |
+| headroom over 2 Vppd (project row) | at least 50 mV | 62.5 mV | ss_cold_bcs | schematic |
+| stress, device states above 3.3 V not listed, -40 C and 105 C (project row) | 0 | 0 | ff_cold | schematic |
+| dc_gain of the core (own row) | at least 80 dB | 98.7 dB | ss_hot | extracted core |
+| core DRC, LVS, area | zero errors, match | 68,860 um2 | | drawn core |
 
 signoff labels the rows of signoff/gopeli.toml as met on the schematic, because the bias and gain cells
 are schematics, while the netlist that each run simulates holds gopeli_core as extracted by Magic.
 
 The model (gopeli/model.py) runs its own `.noise` sweeps at Vicm = 1.0 V, 1.5 V and 1.8 V, the
 differential loop gain and a 100 kHz transient at every corner, fits the noise to k^2/f + Vw^2 over
-1 kHz to 1 MHz and predicts the dynamic range and THD against amplitude and frequency. `make
-model-compare` holds its THD against transistor transients at 200 kHz and 1 MHz at tt and ss_hot
-(doc/model_compare.rst). It is within 0.1 dB at 20 kHz and 200 kHz and 3.2 dB pessimistic at 1 MHz, for
-the reason given in doc/design_notes.rst. The planted circuit fault tests/faults/gain_rppd_narrow.patch
+1 kHz to 1 MHz and predicts the dynamic range and THD against amplitude and frequency. Its THD follows the
+mechanism of the output stage: the third harmonic at the M11/M12 gates, pushed through the Miller
+capacitor and suppressed by the loop, summed as a phasor with the input pair's own cubic term. `make
+model-compare` holds it against transistor transients at 200 kHz and 1 MHz, at full and half scale, at
+tt and ss_hot on the extracted core (doc/model_compare.rst), where it agrees within 1.7 dB. The planted circuit fault tests/faults/gain_rppd_narrow.patch
 draws the gain network's rppd units 1 um wide, and the dr row catches it.
 
 The headroom row takes the least drain-source voltage above saturation of every conducting device over
@@ -93,8 +106,8 @@ The headroom row takes the least drain-source voltage above saturation of every 
 three crossings that the specification's ranges allow. It runs on the schematic netlists because it
 probes devices by instance name, which extraction renumbers, and extraction adds capacitance alone. The
 stress row does the same for the listing of the largest |VGS|, |VGD| and |VDS| of every device at
-ff_cold, in normal operation, in power-down and across the PD edges, written out by `make stress` to
-doc/stress.rst.
+ff_cold (3.6 V) at -40 C and 105 C, in normal operation, in power-down, across the PD edges and in a
+settled power-down, written out by `make stress` to doc/stress.rst.
 
 `make crossings` runs thd, noise and stb at Vicm = 1.0 V and 1.8 V at every corner, and function, stb and
 noise at the three crossings, on the extracted core, outside CI. Its last results are in
