@@ -399,6 +399,52 @@ common-mode error is then 0.2 mV to 3.4 mV over the four corners, and RD only se
 margin. RD went from 7 um to 13 um of rppd (about 3.4 kOhm), which gives 58.5 degrees at ff_cold on the
 schematic. With 7 um and 10 um it was 51.4 and 55.1 degrees.
 
+Operating points after the rebalance
+------------------------------------
+
+Several figures in the comments and in the notes above were written for earlier sizes. The listing of
+every device at rest (``make oppoints``, doc/operating_points.rst, Vicm = 1.5 V) now gives these at tt,
+ss_hot and ff_cold, and the schematics' comments follow it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - VBP mirror, M0 over MB2
+     - 31.0
+     - 31.0
+     - 31.0
+   * - CMFB mirror, M3A over ME3
+     - 1.62
+     - 1.62
+     - 1.62
+   * - M5/M6 Vds - Vdsat (mV)
+     - 343
+     - 343
+     - 309
+   * - M7/M8 Vds - Vdsat (mV)
+     - 1313
+     - 739
+     - 1858
+   * - M9/M10 Vds - Vdsat (mV)
+     - 108
+     - 126
+     - 94
+   * - gm9/gm1
+     - 0.039
+     - 0.042
+     - 0.037
+   * - gm3/gm1, M3A and M3B
+     - 0.20
+     - 0.21
+     - 0.20
+
+The margins at rest are larger than those over the swing, which the headroom row reads. At
+Vicm = 1.0 V and 2 Vppd the least margin is 62.5 mV (ss_cold with fast passives).
+
 Margins on the extracted core after the rebalance
 -------------------------------------------------
 

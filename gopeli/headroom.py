@@ -122,6 +122,8 @@ foreach frequency 20e3 1e6
 alterparam vicm = $source
 alterparam fsig = $frequency
 reset
+* the fallback operating point in 10 ns steps, since 100 ns ones can stop at ss_cold
+optran 1 1 1 10n 10u 0
 save v(outp) v(outn) v(vocm) {saves}
 
 * settle, then judge the last full period of a 2 Vppd sine

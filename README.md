@@ -58,13 +58,15 @@ worst figures below come from `make release` on this tree, the same three `signo
 `make test` makes, with the release bars:
 signoff/gopeli.toml for the specification's rows, with the extracted core and the bias and gain cells as
 schematics, signoff/gopeli_schematic.toml for the rows that probe devices by name on the schematic
-netlists, and signoff/gopeli_core.toml for the drawn core alone. All three end in SIGNOFF PASS.
+netlists, and signoff/gopeli_core.toml for the drawn core alone. All three end in SIGNOFF PASS. The
+schematic configuration was run again with `--release` after its headroom deck got the finer fallback
+operating point that the other benches use, a change that reaches no other configuration.
 signoff/pending holds two rows of the project's own, which no configuration checks: the core's area
 against the plan's budget, and the noise at the converter, which comes with the second gain.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| function, gain (function_tt at tt alone) | 1.99 to 2.01 | 1.9997 | ss_hot | extracted core |
+| function, gain (function_tt at tt alone) | 1.99 to 2.01 | 1.9998 | ss_hot | extracted core |
 | vocm, output common-mode error | at most 10 mV | 4.20 mV | ss_hot | extracted core |
 | thd, 2 Vppd at 20 kHz (thd_stretch at -88 dBc) | at most -80 dBc | -107.2 dBc | ss_hot | extracted core |
 | thd_200k, 2 Vppd at 200 kHz (project row) | at most -80 dBc | -87.4 dBc | ss_hot | extracted core |
@@ -111,9 +113,10 @@ settled power-down, written out by `make stress` to doc/stress.rst.
 
 `make crossings` runs thd, noise and stb at Vicm = 1.0 V and 1.8 V at every corner, and function, stb and
 noise at the three crossings, on the extracted core, outside CI. Its last results are in
-doc/crossings.rst, where every case met its rows. Noise at 10 kHz is at most 11.07 nV/rtHz there (ss_hot,
-Vicm = 1.0 V). The common-mode margin there is 52.8 degrees at ff with 3.0 V and 105 C, and 54.4 degrees
-at ff_cold with Vicm = 1.0 V, under the plan's budget of 55 degrees and above the 50 degree row.
+doc/crossings.rst, where every one of the 36 cases met its rows. Noise at 10 kHz is at most 11.08 nV/rtHz
+there (ss_hot, Vicm = 1.0 V), under the 11.4 nV/rtHz that the second gain's switch leaves. The
+common-mode margin is at least 55.6 degrees (ff at 3.0 V and 105 C), the differential margin at least
+70.4 degrees (ff_cold, Vicm = 1.0 V), and the output common-mode error at most 3.9 mV.
 
 This IP has no logic. The PD pin drives an analog inverter, so no logic bench, reset test or OpenROAD flow
 applies.
