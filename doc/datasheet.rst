@@ -4,10 +4,11 @@ Gopeli ADC driver
 Gopeli is a fully differential driver for the 12-bit SAR converter of a general-purpose microcontroller,
 built on IHP SG13G2 with sg13_hv MOS only. It has a fixed gain of 2, delivers 2 Vppd into 5 pF and
 10 kOhm across its outputs, and keeps at least 91.5 dB of dynamic range from 1 kHz to 1 MHz (model).
-Its THD at 2 Vppd is at most -87.5 dBc at 200 kHz and -78.2 dBc at 1 MHz (extracted). It holds the
-output common mode within 4.3 mV of VOCM over a VOCM of 1.35 V to 1.65 V and a source common mode of
-1.0 V to 1.8 V (extracted), runs from a single supply of 3.0 V to 3.6 V over -40 C to 105 C and draws
-3.61 mA at tt (extracted). These figures come from the table of electrical characteristics below.
+Its THD at 2 Vppd at VOCM 1.5 V is at most -87.5 dBc at 200 kHz and -78.2 dBc at 1 MHz (extracted).
+It holds the output common mode within 4.3 mV of VOCM over a VOCM of 1.35 V to 1.65 V and a source
+common mode of 1.0 V to 1.8 V (extracted), runs from a single supply of 3.0 V to 3.6 V over -40 C to
+105 C and draws 3.61 mA at tt (extracted). These figures come from the table of electrical
+characteristics below.
 
 A two-stage Miller OTA with a folded-cascode first stage and a PMOS input pair closes the gain through
 an rppd network of 1 kOhm input and 2 kOhm feedback resistors per side, with a MIM capacitor across each
@@ -53,10 +54,11 @@ Pins
    * - VOCM
      - input
      - output common-mode reference, 1.35 V to 1.65 V (half of a 2.7 V to 3.3 V converter reference),
-       a gate and 5.8 pF to the common-mode sense node, no DC current
+       a gate and 5.8 pF to the common-mode sense node, no DC current, driven from a low-impedance
+       source
    * - IREF
      - input
-     - 10 uA reference current into the pin
+     - 10 uA reference current into the pin, from a source with no added capacitance
    * - PD
      - input
      - power-down, active high, AVDD CMOS levels
@@ -206,9 +208,9 @@ Operating conditions
      - 2
      - Vppd
    * - Output swing, each output
-     - 1.0
+     - VOCM - 0.5
      -
-     - 2.0
+     - VOCM + 0.5
      - V
 
 Electrical characteristics
@@ -255,10 +257,13 @@ Distortion against frequency
 At 2 Vppd the third harmonic of the output stage sets THD at every frequency. M11/M12 need a distorted
 gate voltage for the load current that they carry, the first stage drives that harmonic through the
 Miller capacitor, and the loop suppresses it less as the frequency rises. Rows thd_200k and thd_1m
-(bench band, extracted) hold THD at most -87.4 dBc at 200 kHz and -78.0 dBc at 1 MHz over the four
-corners, both at ss_hot. A 12-bit converter's SNR is 74 dB, so the driver stays under the converter's
-quantization noise up to 1 MHz at full scale. The figures below come from ``make model-compare``
-(doc/model_compare.rst) on the extracted core, and the model figures from the same runs.
+(bench band, extracted) hold THD at VOCM 1.5 V at most -87.4 dBc at 200 kHz and -78.0 dBc at 1 MHz over
+the four corners, both at ss_hot. A 12-bit converter's SNR is 74 dB, so the driver stays under the
+converter's quantization noise up to 1 MHz at full scale. At VOCM 1.35 V the outputs swing down to
+0.85 V and the third harmonic of M11/M12 grows, so THD at 1 MHz is above -74 dBc at 3.0 V and 105 C,
+and there the driver does not stay under a 12-bit converter's quantization noise at full scale. The
+figures below come from ``make model-compare`` (doc/model_compare.rst) on the extracted core, and the
+model figures from the same runs.
 
 .. list-table::
    :header-rows: 1
@@ -345,8 +350,11 @@ the four ends of both ranges reached 9.2 mV, outside CI (``signoff sim`` of the 
      - 1.02
 
 The DC gain is that of the step (benches/vocm.sp, extracted), and the small-signal gain at 10 Hz is the
-row vocm_gain. The pin drives 5.8 pF into the common-mode sense node and no DC current, so a divider from
-the converter's reference with a few nF to AVSS holds it.
+row vocm_gain. The pin drives 5.8 pF into the common-mode sense node and no DC current. The start-up
+and release figures are taken with VOCM driven from an ideal source. CG couples the sense node to the
+pin, so a resistive source is kicked whenever the output common mode moves, and the outputs follow it
+back at its own time constant. With a divider of 10 kOhm and 2 nF at ss_cold, both outputs take longer
+than 10 us to come within 1 mV after a release or a supply ramp, so drive VOCM from a buffer.
 
 Frequency response and stability
 --------------------------------
@@ -387,13 +395,17 @@ leakage. The outputs then float on the feedback network, and the supply current 
 which the VBN clamp takes to AVSS, so IREF rests at 17 mV to 27 mV (rows ipd and iref_pd, extracted, at
 most 10.004 uA at ss_hot, 105 C). After PD is released, both outputs are within 1 mV of their final
 values in at most 6.65 us (ss_cold, row startup, extracted), which also covers a supply ramp with the
-source ramping with it and outputs preset to either rail. The common mode sets the time, since its sense
-node recovers through the sense resistors and CS.
+source ramping with it and outputs preset to either rail while the driver is enabled. Outputs held at
+a rail through power-down and let go at the release take longer than this at ss_cold. The common mode
+sets the time, since its sense node recovers through the sense resistors and CS.
 
 The tail and output sources take their gate from a bias line of their own (VBPT), and VBPS runs at four
 times the reference current so that the bias settles with VBP. With 0.45 V of differential input held
 at the pins, the differential output settles to 0.24 mV within 1.27 us (ff_cold) to 1.63 us (ss_hot) of
-the PD edge (row release_settle, extracted). Each output alone takes 3.5 us (ff_cold), 4.4 us (tt), 5.0 us
+the PD edge (row release_settle, extracted). These times are taken with IREF from an ideal current
+source. IREF is charged from about 20 mV by its own 10 uA after release, so capacitance on the pin
+lengthens every release time, and with 10 pF on IREF at ss_hot the differential output is not within
+0.24 mV 2.72 us after the PD edge. Each output alone takes 3.5 us (ff_cold), 4.4 us (tt), 5.0 us
 (ss_hot) and 6.9 us (ss_cold), the time in which the common mode settles. On the way the output common
 mode leaves VOCM by 1.03 V to 1.13 V, far more than the 0.3 V of row release_cm. Three orderings of the
 release were tried, recorded in doc/attempts, and none held it, so the row stands as out of reach. The
@@ -438,5 +450,5 @@ dynamic range of at least 88 dB keeps its noise 14 dB under the converter's quan
 74 dB.
 
 Keep the source common mode between 1.0 V and 1.8 V. Outside that range the output stage runs out of
-sourcing current or the input pair out of headroom. Release PD at least 2.72 us before the first
-conversion.
+sourcing current or the input pair out of headroom. With IREF from an ideal current source and no
+capacitance on the pin, release PD at least 2.72 us before the first conversion.

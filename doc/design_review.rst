@@ -344,6 +344,12 @@ that covers it.
        4 MHz to 6 MHz, and without the lead capacitors the margin is 39 to 46 degrees.
      - The note corrected. The margin rests on the lead capacitors, whose node VBP is kept small.
      - Row pm_cm at every corner and ``make crossings``.
+   * - R56
+     - low
+     - Start-up, release and THD figures hold only with ideal VOCM and IREF sources, outputs let go
+       while enabled, and VOCM 1.5 V.
+     - The datasheet and README state these conditions.
+     - None: no row measures these cases.
 
 The reader of R51 to R55 also worked these cases by hand and found them sound: the differential loop's
 load (-0.19 pF a side, so pm_dm keeps its value), the output common-mode error from mismatch (about

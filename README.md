@@ -30,13 +30,13 @@ at about 0.5 V of saturation voltage with a length of 14 um, so that their trans
 the input pair's and their flicker noise is small, and the PMOS input pair has 4800 um2 of gate per side
 for flicker noise, at a length of 0.8 um for its transconductance. The output devices M11/M12 are 40 um
 wide, so that the third harmonic that their gates need, which the first stage must drive through the
-Miller capacitor, keeps THD at 1 MHz under -78 dBc at every corner. VBNC comes from a diode over a
-resistor foot, so that the folding nodes follow the sinks' saturation voltage over temperature and the
-NMOS cascodes keep room under the lower gate voltage of the wider output devices. The CMFB's error pair
-shares one tail and one well, undegenerated, so its DC gain holds the output common mode over both
+Miller capacitor, keeps THD at 1 MHz under -78 dBc at every corner at VOCM 1.5 V. VBNC comes from a diode
+over a resistor foot, so that the folding nodes follow the sinks' saturation voltage over temperature and
+the NMOS cascodes keep room under the lower gate voltage of the wider output devices. The CMFB's error
+pair shares one tail and one well, undegenerated, so its DC gain holds the output common mode over both
 ranges, while a lag from the sense node to VOCM and a lead from the outputs to the tail gates set its
-margin. The tail and the output sources take their gate from a bias line
-of their own, VBPT, so that the CMFB tails keep the small node that the lead needs. The reasons for each
+margin. The tail and the output sources take their gate from a bias line of their own, VBPT, so that the
+CMFB tails keep the small node that the lead needs. The reasons for each
 size stand beside the device in the schematics, doc/operating_points.rst lists every device's operating
 point at tt, ss_hot and ff_cold (`make oppoints`), and doc/design_notes.rst keeps the failures met while
 sizing and drawing.
